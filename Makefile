@@ -1,0 +1,28 @@
+# hibtherm build
+
+RTL_DIR := build/rtl
+COUNTER := rtl/hibtherm_counter.sv
+IVERILOG := iverilog -g2012
+
+.PHONY: rtl test clean
+
+rtl: $(RTL_DIR)/hibtherm_counter.vvp $(RTL_DIR)/hibtherm_counter_w32.vvp
+
+$(RTL_DIR)/hibtherm_counter.vvp: $(COUNTER)
+	@mkdir -p $(RTL_DIR)
+	$(IVERILOG) -o $@ $<
+
+# Shorten the window for transistor benches
+$(RTL_DIR)/hibtherm_counter_w32.vvp: $(COUNTER)
+	@mkdir -p $(RTL_DIR)
+	$(IVERILOG) -P hibtherm_counter.WINDOW_CYCLES=32 -o $@ $<
+
+test: rtl
+	python3 -m pytest
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(RTL_DIR)
