@@ -83,8 +83,9 @@ def measure(session, code, temp_c, vdd):
     return count_from_edges(times["t_first"], times["t_last"], PERIODS)
 
 
-def trimmed_reading(count, offset, kappa):
-    return trim.temperature_c(round(count) + offset, kappa=kappa)
+def trimmed_reading(count, offset, curved=True):
+    result = round(count) + offset
+    return trim.temperature_c(result) if curved else trim.linear_reading_c(result)
 
 
 def label(temp_c, vdd):
@@ -133,16 +134,16 @@ def main():
     for (temp_c, vdd), count in counts.items():
         if temp_c == SHIFT_TEMP_C:
             continue
-        errors[temp_c, vdd] = trimmed_reading(count, result.offset, trim.KAPPA) - temp_c
-        straight[temp_c, vdd] = trimmed_reading(count, result.offset, 0.0) - temp_c
+        errors[temp_c, vdd] = trimmed_reading(count, result.offset) - temp_c
+        straight[temp_c, vdd] = trimmed_reading(count, result.offset, curved=False) - temp_c
         print(f"error_{label(temp_c, vdd)} = {errors[temp_c, vdd]:.4f}")
     print(f"slope_code = {result.slope_code}")
     print(f"offset = {result.offset}")
     print(f"residual_c = {abs(worst_error(errors.values())):.4f}")
     print(f"residual_straight_c = {abs(worst_error(straight.values())):.4f}")
     if not args.mismatch:
-        shift = trimmed_reading(counts[SHIFT_TEMP_C, SUPPLIES_V[-1]], result.offset, trim.KAPPA) - trimmed_reading(
-            counts[SHIFT_TEMP_C, SUPPLIES_V[0]], result.offset, trim.KAPPA
+        shift = trimmed_reading(counts[SHIFT_TEMP_C, SUPPLIES_V[-1]], result.offset) - trimmed_reading(
+            counts[SHIFT_TEMP_C, SUPPLIES_V[0]], result.offset
         )
         print(f"supply_shift_c = {abs(shift):.4f}")
         worst_step = max(

@@ -1,0 +1,1 @@
+"""hibtherm sensor tools"""

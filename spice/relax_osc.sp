@@ -1,0 +1,12 @@
+* Relaxation oscillator
+
+.subckt relax_osc vdda vssa iosc icmp vref out
+
+Xcmp   vdda vssa iosc vref trip icmp comparator
+Xcore  vssa iosc rst osc_core
+Xbuf   vdda vssa trip out rst level_buffer
+
+* wire load estimates
+Cw1 trip vssa 2f
+
+.ends relax_osc

@@ -1,0 +1,223 @@
+"""Trim procedure"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hibtherm.trim import (
+    CENTRE_C,
+    INSERTIONS_C,
+    KAPPA,
+    TARGET_SLOPE,
+    TRIM_CODES,
+    TrimError,
+    solve_trim,
+    temperature_c,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def ladder_count(scale, code, temp_c):
+    return scale * (temp_c + 273.15) / (0.77 + 0.0086 * code)
+
+
+def scale_for(code):
+    return TARGET_SLOPE * (0.77 + 0.0086 * code)
+
+
+def insertion_rows(scale, temps=INSERTIONS_C):
+    return [(temp, code, round(ladder_count(scale, code, temp))) for temp in temps for code in TRIM_CODES]
+
+
+# Known codes from the ladder model
+
+@pytest.mark.parametrize("code", [4, 27, 59])
+def test_known_code(code):
+    scale = scale_for(code)
+    result = solve_trim(insertion_rows(scale))
+
+    assert result.slope_code == code
+    assert result.predicted_slope == pytest.approx(TARGET_SLOPE, abs=0.05)
+
+    # Check the trimmed reading at the centre
+    reading = round(ladder_count(scale, code, CENTRE_C)) + result.offset
+    assert abs(reading - TARGET_SLOPE * (CENTRE_C + 50)) <= 1
+
+
+def test_swapped_insertions_give_same_codes():
+    rows = insertion_rows(scale_for(27))
+    swapped = insertion_rows(scale_for(27), temps=INSERTIONS_C[::-1])
+
+    assert swapped[0][0] == INSERTIONS_C[1]
+    assert solve_trim(swapped) == solve_trim(rows)
+    assert solve_trim(reversed(rows)) == solve_trim(rows)
+
+
+def test_case_files_match_ladder():
+    rows = insertion_rows(scale_for(27))
+    lines = (CASES / "trim_typical.csv").read_text().split()
+
+    assert lines[0] == "temp_c,code,count"
+    assert sorted(tuple(float(field) for field in line.split(",")) for line in lines[1:]) == sorted(
+        (float(temp), float(code), float(count)) for temp, code, count in rows
+    )
+
+
+# Refused inputs
+
+def typical_rows():
+    return insertion_rows(scale_for(27))
+
+
+def replace(rows, index, **fields):
+    temp, code, count = rows[index]
+    rows[index] = (fields.get("temp", temp), fields.get("code", code), fields.get("count", count))
+    return rows
+
+
+def refused(rows, pattern):
+    with pytest.raises(TrimError, match=pattern) as caught:
+        solve_trim(rows)
+    assert isinstance(caught.value, ValueError)
+
+
+def test_missing_row():
+    refused(typical_rows()[:3], "count missing at 90 C, code 56")
+
+
+def test_empty_count():
+    refused(replace(typical_rows(), 1, count=""), "count missing at 30 C, code 56")
+
+
+def test_falling_counts():
+    rows = typical_rows()
+    falling = [(temp, code, rows[(index + 2) % 4][2]) for index, (temp, code, _) in enumerate(rows)]
+    refused(falling, "count at code 8 falls from 30 C to 90 C")
+
+
+def test_code_above_range():
+    refused(replace(typical_rows(), 0, code=64), "code 64 is outside 0 to 63")
+
+
+def test_code_below_range():
+    refused(replace(typical_rows(), 0, code=-1), "code -1 is outside 0 to 63")
+
+
+def test_code_not_measured():
+    refused(replace(typical_rows(), 0, code=12), "code 12 is not a measured trim code")
+
+
+def test_temperature_not_insertion():
+    refused(replace(typical_rows(), 2, temp=85.0), "temperature 85 C is not an insertion")
+
+
+def test_chosen_code_zero():
+    refused(insertion_rows(TARGET_SLOPE * 0.74), "chosen slope code 0 is out of the trim range")
+
+
+def test_chosen_code_top():
+    refused(insertion_rows(scale_for(70)), "chosen slope code 63 is out of the trim range")
+
+
+def test_zero_count():
+    refused(replace(typical_rows(), 3, count=0), "count 0 at 90 C, code 56 is not positive")
+
+
+def test_negative_count():
+    refused(replace(typical_rows(), 3, count=-5), "count -5 at 90 C, code 56 is not positive")
+
+
+def test_text_count():
+    refused(replace(typical_rows(), 2, count="abc"), "count 'abc' at 90 C, code 8 is not a number")
+
+
+def test_duplicate_row():
+    rows = typical_rows()
+    refused(rows + [rows[0]], "duplicate count at 30 C, code 8")
+
+
+# Curvature constant
+
+def kelvin_over_resistance(temp_c):
+    delta = temp_c - 27
+    return (temp_c + 273.15) / (1 + 170e-6 * delta + 0.4e-6 * delta**2)
+
+
+def test_kappa_known_answer():
+    step = 0.5
+    centre = sum(INSERTIONS_C) / 2
+    below, middle, above = (kelvin_over_resistance(centre + offset) for offset in (-step, 0, step))
+    first = (above - below) / (2 * step)
+    second = (above - 2 * middle + below) / step**2
+
+    assert KAPPA == pytest.approx(-0.5 * second / first, rel=1e-4)
+    assert 2e-4 < KAPPA < 4.5e-4
+
+
+def test_kappa_removes_rppd_curvature():
+    low, high = INSERTIONS_C
+    low_count, high_count = kelvin_over_resistance(low), kelvin_over_resistance(high)
+
+    # Read the range ends through the straight line
+    # Third-order terms leave about +0.5 C at -40 C after the correction.
+    for temp, linear_error, residual in ((-40.0, -2.75, 0.6), (110.0, -0.57, 0.1)):
+        linear = low + (high - low) * (kelvin_over_resistance(temp) - low_count) / (high_count - low_count)
+        corrected = linear + KAPPA * (linear - low) * (linear - high)
+        assert linear - temp == pytest.approx(linear_error, abs=0.02)
+        assert abs(corrected - temp) < residual
+
+
+def test_temperature_reading():
+    assert temperature_c(2000) == pytest.approx(30.0)
+    assert temperature_c(3500) == pytest.approx(90.0)
+    assert temperature_c(2125) == pytest.approx(35.0 - 275 * KAPPA)
+    assert temperature_c(250) == pytest.approx(-40.0 + 9100 * KAPPA)
+
+
+# Command line
+
+def run_cli(*arguments):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run(
+        [sys.executable, "-m", "hibtherm.trim", *map(str, arguments)],
+        cwd=ROOT, env=environment, capture_output=True, text=True,
+    )
+
+
+def test_cli_writes_codes(tmp_path):
+    out = tmp_path / "codes.txt"
+    result = run_cli(CASES / "trim_typical.csv", "--out", out)
+
+    assert result.returncode == 0, result.stderr
+    assert "slope_code = 27" in result.stdout
+    assert out.read_text() == result.stdout
+    assert list(tmp_path.iterdir()) == [out]
+
+
+def test_cli_swapped_file(tmp_path):
+    typical = run_cli(CASES / "trim_typical.csv")
+    swapped = run_cli(CASES / "trim_swapped.csv")
+
+    assert typical.returncode == swapped.returncode == 0
+    assert typical.stdout == swapped.stdout
+
+
+@pytest.mark.parametrize("case, message", [
+    ("trim_missing.csv", "count missing at 90 C, code 56"),
+    ("trim_falling.csv", "falls from 30 C to 90 C"),
+    ("absent.csv", "No such file"),
+])
+def test_cli_refuses_without_output(tmp_path, case, message):
+    out = tmp_path / "codes.txt"
+    result = run_cli(CASES / case, "--out", out)
+
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert message in result.stderr
+    assert list(tmp_path.iterdir()) == []
