@@ -1,76 +1,201 @@
-converter loop gain at slope codes 0 and 63
+hibtherm converter loop gain at slope codes 0 and 63
+.include $ROOT/spice/relax_osc.sp
 
-* supply and controls
-VDDA vdda 0 {vdd}
-VEN enx 0 {vdd}
-REN enx en 1k
-VS0 s0x 0 0
-VS1 s1x 0 0
-VS2 s2x 0 0
-VS3 s3x 0 0
-VS4 s4x 0 0
-VS5 s5x 0 0
-RS0 s0x s0 1k
-RS1 s1x s1 1k
-RS2 s2x s2 1k
-RS3 s3x s3 1k
-RS4 s4x s4 1k
-RS5 s5x s5 1k
+* supply, enable and reference
+Vdd vdda 0 {vdd}
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Cen en 0 20f
+Vref vref_src 0 0.5
+Rref vref_src vref 10k
+Cref vref 0 2p
 
-* converter, loop broken at the OTA output
-* The break sits at the OTA output rather than at inp because vsense moves with the element current. That second path through inn is positive feedback and is only seen when both OTA inputs stay in the loop.
-XELEM ielem vsense 0 ptat_element
-XOTA vdda 0 tap vsense drive iota en vi_ota
-XMIR vdda pg pc top osc icmp iota ielem pmos_mirror
-XLAD vdda 0 top tap s0 s1 s2 s3 s4 s5 trim_ladder
-XSTART vdda 0 en pg top vi_startup
+* slope code, every bit from one source
+.param code_high=0
+Vcode code_src 0 {code_high*vdd}
+Rs0 code_src s0 1k
+Rs1 code_src s1 1k
+Rs2 code_src s2 1k
+Rs3 code_src s3 1k
+Rs4 code_src s4 1k
+Rs5 code_src s5 1k
 
-* break that keeps the DC loop closed
-LBRK drive pg 1e6
-CINJ inj pg 1
-VINJ inj 0 DC 0 AC 1
+* converter as in hibtherm_analog, opened at the OTA output
+Xelement ielem vsense 0 ptat_element
+Xota vdda 0 tap vsense drive iota en vi_ota
+Xladder vdda 0 top tap s0 s1 s2 s3 s4 s5 trim_ladder
+Xstartup vdda 0 en pg top vi_startup
+Xmirror vdda pg pc top_m iosc icmp iota ielem pmos_mirror
+Vladder top_m top 0
 
-* oscillator capacitor and comparator stand-ins
-VOSC osc 0 0.25
-XMCMP icmp icmp 0 0 sg13_lv_nmos w=3u l=2u ng=1
+* oscillator load
+Xoscillator vdda 0 iosc icmp vref osc_out relax_osc
+Cpin osc_out 0 10f
 
-.options reltol=1e-4
+* wire load estimates of hibtherm_analog
+Cw_vsense vsense 0 5f
+Cw_tap tap 0 5f
+Cw_pg pg 0 10f
+Cw_top top 0 5f
+Cw_iosc iosc 0 5f
+Cw_icmp icmp 0 5f
+
+* Middlebrook probe between the OTA output and pg
+* The loop is opened at pg, not at inp, because the mirror also feeds the element.
+* vsense rises with that current, a second and positive path through inn, which a
+* break at inp would leave closed inside the measured gain. Voltage and current
+* injection are combined, so the OTA output keeps the pg load and vi_startup.
+.param vinject=0 iinject=0
+Vbreak pg drive dc 0 ac {vinject}
+Iinject 0 pg dc 0 ac {iinject}
+
 .control
-save v(drive) v(pg)
-let pm_worst = 360
+save v(pg) v(drive) v(tap) v(vsense) v(pc) i(vbreak) i(vladder)
+let measured = 0
+let signed = 0
+let pm_worst = 1000
 let sign_worst = 1
-let vsup = @vdda[dc]
 
-* run code 0 then code 63
+* Every analysis starts from a reset circuit. An operating point that follows another one
+* at slow_cold and -40 C started from a corrupted state and failed.
 foreach code 0 63
+  echo "slope code $code"
+  set failed = 0
+  let points_found = 0
+  let crossings_found = 0
+  let regulated_found = 0
+  let sign_found = -1
+  let pm_found = 0
+  let fc_found = 0
   if $code = 63
-    alter vs0 dc = $&vsup
-    alter vs1 dc = $&vsup
-    alter vs2 dc = $&vsup
-    alter vs3 dc = $&vsup
-    alter vs4 dc = $&vsup
-    alter vs5 dc = $&vsup
+    alterparam code_high = 1
   end
-  ac dec 20 1 1g
-  let gain = -v(drive)/v(pg)
-  let gain_db = db(gain)
-  let gain_ph = cph(gain)*180/pi
-  meas ac fu when gain_db=0
-  meas ac ph_u find gain_ph at=fu
-  meas ac dc_gain find gain_db at=1
-  let pm_code = 180 + ph_u
-  let sign_code = 2*(real(gain[0]) gt 0) - 1
-  echo "slope code $code unity gain at $&fu Hz, margin $&pm_code deg, dc gain $&dc_gain dB"
-  if pm_code < pm_worst
-    let pm_worst = pm_code
+
+* check the state the ac analysis linearises about
+* The mirror gates draw no dc current, so the OTA output current is what vi_startup sinks.
+  alterparam vinject = 0
+  alterparam iinject = 0
+  reset
+  set before = $curplot
+  op
+  set opplot = $curplot
+  strcmp same $opplot $before
+  if $same = 0
+    set failed = 1
   end
-  if sign_code < sign_worst
-    let sign_worst = sign_code
+  let iloop_ua = i(vladder) * 1e6
+  let pg_v = v(pg)
+  let pc_v = v(pc)
+  let tap_error_mv = (v(tap) - v(vsense)) * 1e3
+  let startup_sink_ua = -i(vbreak) * 1e6
+
+* count a margin only while the OTA holds its inputs within 5 mV
+  let regulated = abs(tap_error_mv) lt 5
+  echo "code{$code}_iloop_ua = $&iloop_ua"
+  echo "code{$code}_pg_v = $&pg_v"
+  echo "code{$code}_pc_v = $&pc_v"
+  echo "code{$code}_tap_error_mv = $&tap_error_mv"
+  echo "code{$code}_startup_sink_ua = $&startup_sink_ua"
+
+* voltage injection
+  alterparam vinject = 1
+  reset
+  set before = $curplot
+  ac dec 40 1 1g
+  set tvplot = $curplot
+  strcmp same $tvplot $before
+  if $same = 0
+    set failed = 1
+  end
+  let tv = -v(drive) / v(pg)
+
+* current injection
+  alterparam vinject = 0
+  alterparam iinject = 1
+  reset
+  set before = $curplot
+  ac dec 40 1 1g
+  set tplot = $curplot
+  strcmp same $tplot $before
+  if $same = 0
+    set failed = 1
+  end
+  let ti = i(vbreak) / (1 - i(vbreak))
+  let tv = {$tvplot}.tv
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let points = length(frequency)
+
+* gain and phase, phase referred to -180 deg when the dc gain is negative
+  let f = real(frequency)
+  let tdb = db(t)
+  let tph = cph(t) * 180 / pi
+  let dc_gain_db = tdb[0]
+  let sign_code = 2 * (real(t[0]) gt 0) - 1
+  if (sign_code lt 0) & (tph[0] gt 0)
+    let tph = tph - 360
+  end
+
+* margin at every 0 dB crossing, keep the worst
+  let crossings = 0
+  let pm_code = 1000
+  let fc_hz = 0
+  let k = 1
+  while k lt length(tdb)
+    let a = tdb[k - 1]
+    let b = tdb[k]
+    if ((a gt 0) & (b le 0)) | ((a le 0) & (b gt 0))
+      let x = a / (a - b)
+      let pm_here = 180 + tph[k - 1] + x * (tph[k] - tph[k - 1])
+      let crossings = crossings + 1
+      if pm_here lt pm_code
+        let pm_code = pm_here
+        let fc_hz = f[k - 1] * (f[k] / f[k - 1]) ^ x
+      end
+    end
+    let k = k + 1
+  end
+  echo "code{$code}_dc_gain_db = $&dc_gain_db"
+  echo "code{$code}_crossings = $&crossings"
+
+* Update the totals in the const plot, because a let in the ac plot would make a new vector there.
+* A read that fails leaves the failing values set above, and a total moves only inside a branch that ran.
+  setplot const
+  if $failed = 0
+    let points_found = {$tplot}.points
+    let crossings_found = {$tplot}.crossings
+    let regulated_found = {$opplot}.regulated
+    let sign_found = {$tplot}.sign_code
+    let pm_found = {$tplot}.pm_code
+    let fc_found = {$tplot}.fc_hz
+    if points_found eq 361
+      let signed = signed + 1
+      if sign_found lt sign_worst
+        let sign_worst = sign_found
+      end
+      if (crossings_found gt 0) & (regulated_found gt 0)
+        let measured = measured + 1
+        echo "code{$code}_crossover_hz = $&fc_found"
+        echo "code{$code}_pm_deg = $&pm_found"
+        if pm_found lt pm_worst
+          let pm_worst = pm_found
+        end
+      else
+        echo "code $code has no crossover with the OTA in control, so no margin is printed"
+      end
+    end
+  else
+    echo "code $code: an analysis did not run"
   end
 end
 
-let pm_deg = pm_worst
-let loop_gain_sign = sign_worst
-print pm_deg loop_gain_sign
+* +1 means the dc loop gain opposes a change at pg (negative feedback)
+if signed eq 2
+  let loop_gain_sign = sign_worst
+  print loop_gain_sign
+end
+if measured eq 2
+  let pm_deg = pm_worst
+  print pm_deg
+end
 .endc
 .end

@@ -10,9 +10,11 @@ hibtherm whole circuit with its counter
 .csparam window_cycles={window_cycles}
 
 * supply, enable and reference
-Vdd vdda 0 pwl(0 0 0.5u {vdd})
-Ven en_src 0 pwl(0 0 0.5u 0 {0.5u + tedge} {vdd})
-Ren en_src en 1k
+* The run starts from the operating point with en high, because power-up
+* has a bench of its own.
+Vdd vdda 0 {vdd}
+Ven en_src 0 {vdd}
+Ren en_src en 100
 Cen en 0 20f
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
@@ -36,16 +38,20 @@ Rs5 s5_src s5 1k
 Xsensor vdda 0 en vref s0 s1 s2 s3 s4 s5 osc_out hibtherm_analog
 Cosc osc_out 0 10f
 
+* Start the timing capacitor empty with the reset released. The operating
+* point alone would hold the oscillator at its balanced DC point.
+.ic v(xsensor.iosc)=0
+
 * reference clock, reset and start
 Vclk clk_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fref - tedge} {1/fref})
 Rclk clk_src clk_pin 2k
 Cclk clk_pin 0 10f
-Vrst rst_src 0 pwl(0 0 1.5u 0 {1.5u + tedge} {vdd})
+Vrst rst_src 0 pwl(0 0 0.5u 0 {0.5u + tedge} {vdd})
 Rrst rst_src rst_pin 2k
 Crst rst_pin 0 10f
 
-* Start is sampled at 15 us, after the loop has settled.
-Vstart start_src 0 pwl(0 0 14.5u 0 {14.5u + tedge} {vdd} 16.5u {vdd} {16.5u + tedge} 0)
+* start sampled at 2 us
+Vstart start_src 0 pwl(0 0 1.5u 0 {1.5u + tedge} {vdd} 3.5u {vdd} {3.5u + tedge} 0)
 Rstart start_src start_pin 2k
 Cstart start_pin 0 10f
 
@@ -72,13 +78,14 @@ acount [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c
 
 .control
 save clk_pin osc_out done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 i(vdd)
-tran 1n 52u 0 2n
+tran 1n 40u 0 10n
+rusage trantime
 
 * measure the oscillator over the window
 let vhalf = vdd / 2
-meas tran tref trig v(clk_pin) val=$&vhalf rise=16 targ v(clk_pin) val=$&vhalf rise=48
-meas tran tfirst when v(osc_out)=$&vhalf rise=1 td=16u
-meas tran tlast when v(osc_out)=$&vhalf rise=41 td=16u
+meas tran tref trig v(clk_pin) val=$&vhalf rise=3 targ v(clk_pin) val=$&vhalf rise=35
+meas tran tfirst when v(osc_out)=$&vhalf rise=1 td=3u
+meas tran tlast when v(osc_out)=$&vhalf rise=41 td=3u
 let tosc = tlast - tfirst
 meas tran iavg avg i(vdd) from=$&tfirst to=$&tlast
 

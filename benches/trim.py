@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,18 +11,33 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from hibtherm import trim  # noqa: E402
-from hibtherm.measure import SimulationError, count_from_edges, parse_figures, resolution_c, worst_error  # noqa: E402
+from hibtherm.measure import (  # noqa: E402
+    SimulationError,
+    count_from_edges,
+    period_drift,
+    read_waveform,
+    resolution_c,
+    rising_edges,
+    worst_error,
+)
 from hibtherm.session import Session  # noqa: E402
 
 RESIDUAL_TEMPS_C = (-40.0, -10.0, 30.0, 60.0, 90.0, 110.0)
 SUPPLIES_V = (1.08, 1.2, 1.32)
 TRIM_SUPPLY_V = 1.2
 SHIFT_TEMP_C = 27.0
+MID_CODE = 32
 
-# Edges counted after the loop has settled
-SETTLE_S = 14e-6
+# Edges skipped and counted
+SKIP_EDGES = 1
 PERIODS = 20
-STOP_S = 27e-6
+MAX_DRIFT = 1e-4
+MAX_STEP = "10n"
+RETRY_STEP = "7n"
+
+# First guess of the period at 27 C and code 32
+NOMINAL_PERIOD_S = 0.5e-6
+PERIOD_MARGIN = 1.15
 
 DECK = """\
 * hibtherm conversion point
@@ -31,12 +47,12 @@ DECK = """\
 .include {root}/spice/hibtherm_analog.sp
 
 .param code=32
-.param enable_delay=0.5u
 
 * supply and enable
-Vdd vdda 0 pwl(0 0 0.5u {{vdd}})
-Ren en_drive en 1k
-Ven en_drive 0 pwl(0 0 {{enable_delay}} 0 {{enable_delay+5n}} {{vdd}})
+Vdd vdda 0 {{vdd}}
+* enable through a logic driver
+Ven en_drive 0 {{vdd}}
+Ren en_drive en 100
 Cen en 0 20f
 
 * bench reference through its source impedance
@@ -60,27 +76,82 @@ Rs5 s5_drive s5 1k
 
 Xsensor vdda 0 en vref s0 s1 s2 s3 s4 s5 osc_out hibtherm_analog
 Cpin osc_out 0 10f
+
+* Start the timing capacitor empty with the reset released. The operating
+* point alone would hold the oscillator at its balanced DC point.
+.ic v(xsensor.iosc)=0
 .end
 """
 
+_CPU = re.compile(r"transient analysis time\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
 
-def measure(session, code, temp_c, vdd):
-    """Run one transient and return the count in the 4096-cycle window."""
-    session.command(f"alterparam code={code}\nalterparam vdd={vdd}\nreset\noption temp={temp_c}")
-    threshold = vdd / 2
-    lines = session.command(
-        "save osc_out\n"
-        f"tran 1n {STOP_S} 0 2n\n"
-        "let t_first=-1\nlet t_last=-1\n"
-        f"meas tran t_first when v(osc_out)={threshold} rise=1 td={SETTLE_S}\n"
-        f"meas tran t_last when v(osc_out)={threshold} rise={PERIODS + 1} td={SETTLE_S}\n"
-        "print t_first t_last"
-    )
-    times = parse_figures(lines, ["t_first", "t_last"])
-    if times["t_first"] < SETTLE_S or times["t_last"] < 0:
-        raise SimulationError(f"too few oscillator edges at code {code}, {temp_c} C, {vdd} V")
-    session.command("destroy all")
-    return count_from_edges(times["t_first"], times["t_last"], PERIODS)
+
+def scale(code, temp_c):
+    """Period relative to code 32 at 27 C, from R_tap(code) over T."""
+    return (0.77 + 0.0086 * code) / (0.77 + 0.0086 * 32) * (trim.KELVIN + 27.0) / (trim.KELVIN + temp_c)
+
+
+class Converter:
+    """Conversions of one sample in one ngspice session."""
+
+    def __init__(self, session, run_dir):
+        self.session = session
+        self.wave = run_dir / "osc_out.txt"
+        self.period_s = NOMINAL_PERIOD_S
+        self.cpu_s = []
+        self.retries = 0
+        self.options = ""
+
+    def count(self, code, temp_c, vdd):
+        """Count in the 4096-cycle window at one code, temperature and supply."""
+        # reset restores the deck's options, so set the temperature after it
+        self.session.command(
+            f"alterparam code={code}\nalterparam vdd={vdd}\nreset\noption temp={temp_c} {self.options}"
+        )
+        guess = self.period_s * PERIOD_MARGIN * scale(code, temp_c)
+        for stop in (guess * (SKIP_EDGES + PERIODS + 2), 2 * guess * (SKIP_EDGES + PERIODS + 2)):
+            edges = self._edges(stop, vdd)
+            if len(edges) > SKIP_EDGES + PERIODS:
+                break
+        else:
+            raise SimulationError(f"{len(edges)} oscillator edges at code {code}, {temp_c:g} C, {vdd:g} V")
+
+        counted = edges[SKIP_EDGES:SKIP_EDGES + PERIODS + 1]
+        drift = period_drift(counted)
+        if abs(drift) > MAX_DRIFT:
+            raise SimulationError(
+                f"period moved {100 * drift:.4f} % over the counted periods at code {code}, {temp_c:g} C, {vdd:g} V"
+            )
+        self.period_s = (counted[-1] - counted[0]) / PERIODS / scale(code, temp_c)
+        return count_from_edges(counted[0], counted[-1], PERIODS)
+
+    def _edges(self, stop, vdd):
+        # Run once more at another step after a stalled transient. Some
+        # conversions stop on a comparator trip with "timestep too small",
+        # and the same point runs through in a fresh session.
+        try:
+            lines = self._transient(stop, MAX_STEP)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"transient stalled ({error}), running again at {RETRY_STEP}", flush=True)
+            self.session.command("destroy all")
+            self.retries += 1
+            lines = self._transient(stop, RETRY_STEP)
+        for line in lines:
+            match = _CPU.search(line)
+            if match:
+                self.cpu_s.append(float(match.group(1)))
+        return rising_edges(*read_waveform(self.wave), vdd / 2)
+
+    def _transient(self, stop, step):
+        return self.session.command(
+            "save osc_out\n"
+            f"tran 1n {stop:.4e} 0 {step}\n"
+            "rusage trantime\n"
+            f"wrdata {self.wave} v(osc_out)\n"
+            "destroy all"
+        )
 
 
 def trimmed_reading(count, offset, curved=True):
@@ -93,9 +164,29 @@ def label(temp_c, vdd):
     return f"{sign}{abs(temp_c):g}c_{vdd:g}v".replace(".", "v")
 
 
+def convergence(deck, run_dir):
+    """Counts at the mid code at two tolerances."""
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    counts = {}
+    with Session(deck, run_dir, run_dir / "ngspice.log") as session:
+        converter = Converter(session, run_dir)
+        for reltol in ("1e-4", "1e-5"):
+            converter.options = f"reltol={reltol}"
+            counts[reltol] = converter.count(MID_CODE, temp_c, vdd)
+            print(f"reltol {reltol}: {counts[reltol]:.3f} counts", flush=True)
+    print(f"count_reltol_1e4 = {counts['1e-4']:.3f}")
+    print(f"count_reltol_1e5 = {counts['1e-5']:.3f}")
+    print(f"count_shift = {abs(counts['1e-5'] - counts['1e-4']):.3f}")
+    print(f"conversion_cpu_s = {max(converter.cpu_s):.1f}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mismatch", action="store_true", help="trim one mismatch sample at 1.2 V only")
+    parser.add_argument("--convergence", action="store_true",
+                        help="convert once at reltol 1e-4 and once at 1e-5 at the corner's own point")
     args = parser.parse_args()
 
     run_dir = Path(os.environ["SIGNOFF_DIR"])
@@ -107,12 +198,17 @@ def main():
     supplies = (TRIM_SUPPLY_V,) if args.mismatch else SUPPLIES_V
     print(f"trim search at {corner}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
 
+    if args.convergence:
+        return convergence(deck, run_dir)
+
     with Session(deck, run_dir, run_dir / "ngspice.log") as session:
+        converter = Converter(session, run_dir)
+
         # take insertion counts
         rows = []
         for temp_c in trim.INSERTIONS_C:
             for code in trim.TRIM_CODES:
-                count = measure(session, code, temp_c, TRIM_SUPPLY_V)
+                count = converter.count(code, temp_c, TRIM_SUPPLY_V)
                 print(f"insertion {temp_c:g} C, code {code}: {count:.2f} counts", flush=True)
                 rows.append((temp_c, code, round(count)))
         result = trim.solve_trim(rows)
@@ -122,11 +218,18 @@ def main():
         counts = {}
         for vdd in supplies:
             for temp_c in RESIDUAL_TEMPS_C:
-                counts[temp_c, vdd] = measure(session, result.slope_code, temp_c, vdd)
+                counts[temp_c, vdd] = converter.count(result.slope_code, temp_c, vdd)
                 print(f"{temp_c:g} C, {vdd:g} V: {counts[temp_c, vdd]:.2f} counts", flush=True)
         if not args.mismatch:
             for vdd in (SUPPLIES_V[0], SUPPLIES_V[-1]):
-                counts[SHIFT_TEMP_C, vdd] = measure(session, result.slope_code, SHIFT_TEMP_C, vdd)
+                counts[SHIFT_TEMP_C, vdd] = converter.count(result.slope_code, SHIFT_TEMP_C, vdd)
+                print(f"{SHIFT_TEMP_C:g} C, {vdd:g} V: {counts[SHIFT_TEMP_C, vdd]:.2f} counts", flush=True)
+
+    # compare the insertions with the prediction
+    predict = trim.predictor(trim.collect_counts(rows))
+    for temp_c in trim.INSERTIONS_C:
+        miss = counts[temp_c, TRIM_SUPPLY_V] - predict(result.slope_code, temp_c)
+        print(f"prediction_miss_{label(temp_c, TRIM_SUPPLY_V)} = {miss:.2f}")
 
     # judge the readings
     errors = {}
@@ -139,6 +242,8 @@ def main():
         print(f"error_{label(temp_c, vdd)} = {errors[temp_c, vdd]:.4f}")
     print(f"slope_code = {result.slope_code}")
     print(f"offset = {result.offset}")
+    print(f"conversion_cpu_s = {max(converter.cpu_s):.1f}")
+    print(f"retries = {converter.retries}")
     print(f"residual_c = {abs(worst_error(errors.values())):.4f}")
     print(f"residual_straight_c = {abs(worst_error(straight.values())):.4f}")
     if not args.mismatch:

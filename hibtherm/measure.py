@@ -1,8 +1,10 @@
 """Count measurement"""
 
+import math
 import re
 
 WINDOW_S = 4096e-6
+DRIFT_PERIODS = 5
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({_NUMBER})\s*$")
@@ -37,6 +39,57 @@ def parse_figures(lines, names):
     if missing:
         raise SimulationError(f"figures missing from ngspice output: {', '.join(missing)}")
     return found
+
+
+def read_waveform(path):
+    """Read time and value columns written by ngspice's wrdata."""
+    times, values = [], []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise SimulationError(f"waveform {path} cannot be read: {error}") from None
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                time, value = (float(field) for field in fields[:2])
+            except ValueError:
+                raise SimulationError(f"{path}, line {number}: not a time and a value: {line.strip()!r}") from None
+            if len(fields) != 2 or not (math.isfinite(time) and math.isfinite(value)):
+                raise SimulationError(f"{path}, line {number}: not a time and a value: {line.strip()!r}")
+            if times and time < times[-1]:
+                raise SimulationError(f"{path}, line {number}: time runs backwards")
+            times.append(time)
+            values.append(value)
+    if len(times) < 2:
+        raise SimulationError(f"waveform {path} holds fewer than two points")
+    return times, values
+
+
+def rising_edges(times, values, threshold):
+    """Times at which the signal rises through threshold, interpolated."""
+    if len(times) != len(values):
+        raise ValueError("times and values differ in length")
+    edges = []
+    for index in range(1, len(times)):
+        low, high = values[index - 1], values[index]
+        if low < threshold <= high:
+            share = (threshold - low) / (high - low)
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges
+
+
+def period_drift(edges, periods=DRIFT_PERIODS):
+    """Relative change of the mean period from the first to the last periods."""
+    if len(edges) < 2 * periods + 1:
+        raise SimulationError(f"{len(edges)} edges are too few to compare {periods} periods at each end")
+    first = (edges[periods] - edges[0]) / periods
+    last = (edges[-1] - edges[-1 - periods]) / periods
+    if not (first > 0 and last > 0):
+        raise SimulationError("edge times out of order")
+    return (last - first) / first
 
 
 def count_from_edges(t_first, t_last, periods, window_s=WINDOW_S):

@@ -48,6 +48,10 @@ class Session:
             lowered = line.lower()
             if lowered.startswith("error") or "timestep too small" in lowered:
                 raise SimulationError(f"ngspice: {line.strip()}")
+
+            # A fallback operating point leaves latches undecided
+            if "transient op started" in lowered:
+                raise SimulationError("ngspice: the operating point needed the transient fallback")
         return lines
 
     def close(self):
