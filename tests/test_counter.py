@@ -30,10 +30,13 @@ def counter_build():
 def run_deck(directory, trim_offset):
     ngspice = require("ngspice")
 
-    # Stand in for signoff's header and $ROOT
+    # Stand in for signoff's header and its copy of the vvp file
+    # ngspice lowercases the .model line, so the path must hold no capitals.
     lines = DECK.read_text().splitlines()
     text = "\n".join(lines[:1] + [".param vdd=1.2"] + lines[1:]) + "\n"
-    text = text.replace("$ROOT", str(ROOT))
+    shutil.copy(ROOT / "build" / "rtl" / "hibtherm_counter_w32.vvp", directory / "counter.vvp")
+    text, copied = re.subn(r'sim_args=\["\$ROOT/build/rtl/hibtherm_counter_w32\.vvp"\]', 'sim_args=["./counter.vvp"]', text)
+    assert copied == 1
     text, replaced = re.subn(r"^\.param trim_offset=\S+$", f".param trim_offset={trim_offset}",
                              text, flags=re.MULTILINE)
     assert replaced == 1
@@ -42,7 +45,7 @@ def run_deck(directory, trim_offset):
 
     # Run and collect figures
     result = subprocess.run([ngspice, "-b", deck.name], cwd=directory,
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, timeout=300)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     assert not re.search(r"^\s*error\b", log, re.IGNORECASE | re.MULTILINE), log
