@@ -33,7 +33,6 @@ SKIP_EDGES = 1
 PERIODS = 20
 MAX_DRIFT = 1e-4
 MAX_STEP = "10n"
-RETRY_STEP = "7n"
 
 # First guess of the period at 27 C and code 32
 NOMINAL_PERIOD_S = 0.5e-6
@@ -77,6 +76,11 @@ Rs5 s5_drive s5 1k
 Xsensor vdda 0 en vref s0 s1 s2 s3 s4 s5 osc_out hibtherm_analog
 Cpin osc_out 0 10f
 
+* Hold the local truncation error to its plain estimate. With the default
+* trtol of 7, conversions stopped on a comparator trip with "timestep too
+* small" in about one run of ten.
+.options trtol=1
+
 * Start the timing capacitor empty with the reset released. The operating
 * point alone would hold the oscillator at its balanced DC point.
 .ic v(xsensor.iosc)=0
@@ -99,7 +103,6 @@ class Converter:
         self.wave = run_dir / "osc_out.txt"
         self.period_s = NOMINAL_PERIOD_S
         self.cpu_s = []
-        self.retries = 0
         self.options = ""
 
     def count(self, code, temp_c, vdd):
@@ -126,32 +129,18 @@ class Converter:
         return count_from_edges(counted[0], counted[-1], PERIODS)
 
     def _edges(self, stop, vdd):
-        # Run once more at another step after a stalled transient. Some
-        # conversions stop on a comparator trip with "timestep too small",
-        # and the same point runs through in a fresh session.
-        try:
-            lines = self._transient(stop, MAX_STEP)
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            print(f"transient stalled ({error}), running again at {RETRY_STEP}", flush=True)
-            self.session.command("destroy all")
-            self.retries += 1
-            lines = self._transient(stop, RETRY_STEP)
+        lines = self.session.command(
+            "save osc_out\n"
+            f"tran 1n {stop:.4e} 0 {MAX_STEP}\n"
+            "rusage trantime\n"
+            f"wrdata {self.wave} v(osc_out)\n"
+            "destroy all"
+        )
         for line in lines:
             match = _CPU.search(line)
             if match:
                 self.cpu_s.append(float(match.group(1)))
         return rising_edges(*read_waveform(self.wave), vdd / 2)
-
-    def _transient(self, stop, step):
-        return self.session.command(
-            "save osc_out\n"
-            f"tran 1n {stop:.4e} 0 {step}\n"
-            "rusage trantime\n"
-            f"wrdata {self.wave} v(osc_out)\n"
-            "destroy all"
-        )
 
 
 def trimmed_reading(count, offset, curved=True):
@@ -243,7 +232,6 @@ def main():
     print(f"slope_code = {result.slope_code}")
     print(f"offset = {result.offset}")
     print(f"conversion_cpu_s = {max(converter.cpu_s):.1f}")
-    print(f"retries = {converter.retries}")
     print(f"residual_c = {abs(worst_error(errors.values())):.4f}")
     print(f"residual_straight_c = {abs(worst_error(straight.values())):.4f}")
     if not args.mismatch:

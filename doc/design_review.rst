@@ -50,8 +50,8 @@ The plan was reviewed before design work by working concrete cases through it (h
    * - DR-8
      - One count of simulation error moves the -40 C residual by up to 0.3 C.
      - minor
-     - At least 20 periods after the first, a 10 ns maximum step, gear integration at reltol 1e-4, and a convergence check at reltol 1e-5.
-     - The convergence bench (``benches/trim.py --convergence``) and the project's row ``count_convergence``. At tt the counts differ by 1.23, so the row is pending.
+     - At least 20 periods after the first, a 10 ns maximum step, gear integration at reltol 1e-4 with trtol=1, and a convergence check at reltol 1e-5.
+     - The convergence bench (``benches/trim.py --convergence``) and the project's row ``count_convergence``: 0.074 count at tt.
    * - DR-9
      - With the offset centred between the insertions, half a slope step gives about 0.5 C at -40 C.
      - minor

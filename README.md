@@ -32,14 +32,14 @@ Every figure below comes from the schematic, from `signoff sim signoff/hibtherm.
 | conversion_typical, count at 27 C, mid codes | 6554 to 9830 | 8192 | not judged | not judged | sensor |
 | conversion, counter minus f × window | at most 1 count | -0.81 | 0.05 | 0.72 | sensor |
 | supply_current | below 15 uA | 13.57 uA | not judged | not judged | sensor |
-| residual after trim | 2.5 C | 2.44 C (code 3) | trim refuses code 0 | 2.39 C (code 17) | trim |
-| supply_shift at 27 C | 2.0 C | 1.99 C | no figure | 0.74 C | trim |
+| residual after trim | 2.5 C | 2.43 C (code 3) | trim refuses code 0 | 2.39 C (code 17) | trim |
+| supply_shift at 27 C | 2.0 C | 1.95 C | no figure | 0.74 C | trim |
 | resolution | 0.1 C | 0.041 C | no figure | 0.041 C | trim |
-| residual_mismatch, 20 samples | 3.0 C | trim refuses code 0 in the samples run | | | trim_mc |
+| residual_mismatch, 20 samples | 3.0 C | 9 samples trimmed, worst 2.25 C; 9 refuse code 0 | not judged | not judged | trim_mc (last CI run) |
 | phase_margin at 27 and 110 C | 55 deg | 92.1 and 94.9 | 91.7 and 95.4 | 85.9 and 89.4 | loop |
 | phase_margin at -40 C | 55 deg | no crossover at code 63 | second state at code 0 | no crossover at code 63 | loop |
 | startup at -40 and 110 C | 20 us | oscillates, 4.16 us | 10.53 us, 7.07 us | oscillates, 2.38 us | startup |
-| count_convergence (own row) | 1 count | 1.23 | not judged | not judged | convergence |
+| count_convergence (own row) | 1 count | 0.074 | not judged | not judged | convergence |
 
 The sensor bench also prints `reading_c`, the temperature that its count reads with trim_offset at zero (293.3 C at tt from 8192 counts, because no offset is applied before trim).
 
@@ -47,7 +47,7 @@ The DR-1 operating-point check at code 32 (converter_op bench) gives a tap-to-vs
 
 ## Run time
 
-One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step, takes 21.4 s of CPU at tt, 27 C and code 32 (convergence bench), and up to 76 s at some points of the fast_hot trim. The trim bench prints the longest as `conversion_cpu_s`. The 126 switches of the ladder's tap tree take about two thirds of that time. The sensor bench takes 90 s of CPU at tt for its 40 us transient with the counter.
+One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 24.7 s of CPU at tt, 27 C and code 32 (convergence bench), and at most 33.6 s in the trim bench at tt and 33.1 s at fast_hot, which prints its longest as `conversion_cpu_s`. The trim bench takes about 10.5 min of CPU at each of those corners, the longest bench of the set. The 126 switches of the ladder's tap tree take about two thirds of that time. The sensor bench takes 90 s of CPU at tt for its 40 us transient with the counter.
 
 CI_TIME_PLACEHOLDER
 

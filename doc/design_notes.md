@@ -6,9 +6,9 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 The trim and trim_mc benches named only trim_ladder in `cell`, so $SIGNOFF_NETLIST held that cell alone and every conversion stopped at "unknown subckt ptat_element". Both benches now list the eight leaf cells.
 
-## Conversions stopped with "timestep too small" at node en
+## Conversions stopped with "timestep too small"
 
-With en driven from its source through 1 kOhm and 20 fF, the trim bench's conversion at 90 C, code 8, 1.2 V stopped at 4.3 us, and the one at 90 C, code 3, 1.08 V at 7.8 us, each with "timestep too small ... trouble with node en". Both stops fell on a comparator trip, where Newton failed to converge at en although en sits at VDDA. Raising the pin capacitance to 1 pF did not help at the second point, nor did rshunt or maxord=2. A 100 ohm or 10 ohm driver ran both points through. The conversion and sensor benches now drive en through 100 ohm with 20 fF. The cause inside the device models was not found. The settled period moved by up to 1.2e-4 (about one count) between these driver variants, which is the size of the numerical spread that the DR-8 check bounds.
+With en driven from its source through 1 kOhm and 20 fF, the trim bench's conversion at 90 C, code 8, 1.2 V stopped at 4.3 us, and the one at 90 C, code 3, 1.08 V at 7.8 us, each with "timestep too small ... trouble with node en". Both stops fell on a comparator trip. The named node is only the first that failed Newton's test, so a pin capacitance of 1 pF, rshunt or maxord=2 did not help, and a 100 ohm driver moved the stops to other points. The same point also ran through in a fresh ngspice session, so the stop depended on the run's history. A rerun at a 7 ns step was tried and dropped, because the sign-off voids every run that prints a stalled transient. The fix is trtol=1 in the conversion deck, which keeps the local truncation error at its plain estimate instead of seven times it. After it the trim bench ran its 26 conversions at tt and at fast_hot with no stop, at the same CPU time. The startup bench had found the same cure for its own stops.
 
 ## Conversion transients too slow for CI
 
@@ -36,7 +36,7 @@ The start-up sink (XMREF1 and XMREF2) was meant to carry about 0.1 uA, but measu
 
 ## A second state at slow_cold, -40 C, code 0
 
-At slow_cold and -40 C the operating point at code 0 has pg at 0.06 V and 2.8 mV across the ladder leg's mirror device. An open-loop sweep of pg shows v(tap) - v(vsense) negative at every current, so no regulated state exists at this code. The cascode bias pc is taken from the element's node, which leaves the mirror devices in triode at low supply and cold. Not fixed yet.
+At slow_cold and -40 C the operating point at code 0 has pg at 0.06 V and 2.8 mV across the ladder leg's mirror device. An open-loop sweep of pg shows v(tap) - v(vsense) negative at every current, so no regulated state exists at this code. The cascode bias pc is taken from the element's node, which leaves the mirror devices in triode at low supply and cold. At the same corner the operating points at code 63 converge only through ngspice's transient fallback, which the sign-off notes for the loop bench. Not fixed yet.
 
 ## OTA offset at fast_hot
 
@@ -44,4 +44,4 @@ At fast_hot, code 32, the tap sits 1.5 mV above vsense and the ladder current is
 
 ## Convergence check missed by a quarter count
 
-At tt, 27 C and code 32 the count was 8296.3 at reltol 1e-4 and 8295.1 at 1e-5 (convergence bench), a shift of 1.23 counts against the one count that DR-8 allows. At reltol 1e-4 a node near 0.1 V is only resolved to about 10 uV, which is 1e-4 of vsense and so of the loop current. A conversion at 1e-5 costs about 28 s of CPU against 21 s, which CI's budget does not leave room for across 72 trim and 200 mismatch conversions, so the row is pending.
+At tt, 27 C and code 32 the count was 8296.3 at reltol 1e-4 and 8295.1 at 1e-5 (convergence bench), a shift of 1.23 counts against the one count that DR-8 allows. The error came from the step control. With trtol=1 in the conversion deck the counts are 8295.1 and 8295.0, a shift of 0.074 count.
