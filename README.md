@@ -25,7 +25,7 @@ This is the first circuit, in transistors on the schematic with estimated wire l
 
 ## Results
 
-Every figure below comes from the schematic, from `signoff sim signoff/hibtherm.toml BENCH --corner CORNER` on this revision's circuit. CI reruns the rows in `signoff run`.
+Every figure below comes from the schematic. The rows come from `signoff run signoff/hibtherm.toml` in CI on this revision, and the loop, startup, element and converter_op figures from `signoff sim signoff/hibtherm.toml BENCH --corner CORNER` on the same circuit.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below comes from the schematic, from `signoff sim signoff/hibtherm.
 | residual after trim | 2.5 C | 2.43 C (code 3) | trim refuses code 0 | 2.39 C (code 17) | trim |
 | supply_shift at 27 C | 2.0 C | 1.95 C | no figure | 0.74 C | trim |
 | resolution | 0.1 C | 0.041 C | no figure | 0.041 C | trim |
-| residual_mismatch, 20 samples | 3.0 C | 9 samples trimmed, worst 2.25 C; 9 refuse code 0 | not judged | not judged | trim_mc (last CI run) |
+| residual_mismatch, 20 samples | 3.0 C | 11 samples trimmed, worst 2.25 C, and 9 refuse code 0 | not judged | not judged | trim_mc |
 | phase_margin at 27 and 110 C | 55 deg | 92.1 and 94.9 | 91.7 and 95.4 | 85.9 and 89.4 | loop |
 | phase_margin at -40 C | 55 deg | no crossover at code 63 | second state at code 0 | no crossover at code 63 | loop |
 | startup at -40 and 110 C | 20 us | oscillates, 4.16 us | 10.53 us, 7.07 us | oscillates, 2.38 us | startup |
@@ -47,9 +47,9 @@ The DR-1 operating-point check at code 32 (converter_op bench) gives a tap-to-vs
 
 ## Run time
 
-One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 24.7 s of CPU at tt, 27 C and code 32 (convergence bench), and at most 33.6 s in the trim bench at tt and 33.1 s at fast_hot, which prints its longest as `conversion_cpu_s`. The trim bench takes about 10.5 min of CPU at each of those corners, the longest bench of the set. The 126 switches of the ladder's tap tree take about two thirds of that time. The sensor bench takes 90 s of CPU at tt for its 40 us transient with the counter.
+One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 24.7 s of CPU at tt, 27 C and code 32 (convergence bench), and at most 30.5 s in the trim bench at tt and 33.3 s at fast_hot, which prints its longest as `conversion_cpu_s`. The trim bench takes about 10.5 min of CPU at each of those corners, the longest bench of the set. The 126 switches of the ladder's tap tree take about two thirds of that time. The sensor bench takes 90 s of CPU at tt for its 40 us transient with the counter.
 
-CI_TIME_PLACEHOLDER
+One whole run of `.ci/run` in a fresh clone with an empty HOME took 17 min 34 s of wall time and 110 min of CPU (6625 s user) on 8 cores, most of it in the trim and trim_mc benches. On a 2-core machine expect about 55 min.
 
 ## Set-up
 
