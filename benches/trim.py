@@ -92,7 +92,7 @@ _CPU = re.compile(r"transient analysis time\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
 
 def scale(code, temp_c):
     """Period relative to code 32 at 27 C, from R_tap(code) over T."""
-    return (0.77 + 0.0086 * code) / (0.77 + 0.0086 * 32) * (trim.KELVIN + 27.0) / (trim.KELVIN + temp_c)
+    return (0.77 + 0.0086 * code) / (0.77 + 0.0086 * MID_CODE) * (trim.KELVIN + 27.0) / (trim.KELVIN + temp_c)
 
 
 class Converter:

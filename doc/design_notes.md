@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first circuit, with its cause and the fix that the design or its benches now carry. Runs named here are `signoff sim signoff/hibtherm.toml BENCH --corner CORNER` unless the entry says otherwise.
+Each entry is a failure met while building the first circuit, with its cause and the fix that the design or its benches now carry. Every figure here comes from the schematic. Runs named here are `signoff sim signoff/hibtherm.toml BENCH --corner CORNER` unless the entry says otherwise.
 
 ## Trim bench stopped at an unknown subcircuit
 
@@ -45,3 +45,7 @@ At fast_hot, code 32, the tap sits 1.5 mV above vsense and the ladder current is
 ## Convergence check missed by a quarter count
 
 At tt, 27 C and code 32 the count was 8296.3 at reltol 1e-4 and 8295.1 at 1e-5 (convergence bench), a shift of 1.23 counts against the one count that DR-8 allows. The error came from the step control. With trtol=1 in the conversion deck the counts are 8295.1 and 8295.0, a shift of 0.074 count.
+
+## The counter test failed in a clone whose path has capitals
+
+In a clone under /tmp/ci.d8JD the counter's d_cosim test read done_level 0 and the second case hung, because ngspice lowercases the .model line, so the sim_args path to the vvp file named a folder that does not exist. The test now copies the vvp file beside its deck and names it by a relative path, and its ngspice run has a time-out. The sign-off's own runs were not affected, because signoff copies the vvp file into each run folder.
