@@ -4,7 +4,7 @@ RTL_DIR := build/rtl
 COUNTER := rtl/hibtherm_counter.sv
 IVERILOG := iverilog -g2012
 
-.PHONY: rtl test clean
+.PHONY: rtl gds test clean
 
 rtl: $(RTL_DIR)/hibtherm_counter.vvp $(RTL_DIR)/hibtherm_counter_w32.vvp
 
@@ -17,7 +17,11 @@ $(RTL_DIR)/hibtherm_counter_w32.vvp: $(COUNTER)
 	@mkdir -p $(RTL_DIR)
 	$(IVERILOG) -P hibtherm_counter.WINDOW_CYCLES=32 -o $@ $<
 
-test: rtl
+# Draw the core from its layout scripts
+gds:
+	sh layout/build.sh
+
+test: rtl gds
 	python3 -m pytest
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -25,4 +29,4 @@ test: rtl
 	done
 
 clean:
-	rm -rf $(RTL_DIR)
+	rm -rf $(RTL_DIR) build/gds

@@ -1,8 +1,8 @@
-hibtherm converter operating point at the mid code
+hibtherm converter operating point at slope codes 0, 32 and 63
 .include $ROOT/spice/relax_osc.sp
 
 .param code=32
-.param iref=1u
+.csparam vdd={vdd}
 
 * supply, enable and reference
 Vdd vdda 0 {vdd}
@@ -10,7 +10,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Cen en 0 20f
 Vref vref_src 0 0.5
-Rref vref_src vref 10k
+Rref vref_src vref 1k
 Cref vref 0 2p
 
 * slope code
@@ -28,11 +28,11 @@ Rs4 s4_src s4 1k
 Rs5 s5_src s5 1k
 
 * converter as in hibtherm_analog, an ammeter in every mirror leg
-Xelement ielem vsense 0 ptat_element
+Xelement ielem vsense 0 vdda ielem ptat_element
 Xota vdda 0 tap vsense pg iota en vi_ota
 Xladder vdda 0 top tap s0 s1 s2 s3 s4 s5 trim_ladder
 Xstartup vdda 0 en pg top vi_startup
-Xmirror vdda pg pc top_m iosc_m icmp_m iota_m ielem_m pmos_mirror
+Xmirror vdda 0 pg top_m iosc_m icmp_m iota_m ielem_m pmos_mirror
 Vloop top_m top 0
 Velem ielem_m ielem 0
 Vota iota_m iota 0
@@ -52,50 +52,107 @@ Cw_top top 0 5f
 Cw_iosc iosc 0 5f
 Cw_icmp icmp 0 5f
 
-* second ladder at the same code for R_tap, on its own supply to keep it out of the total
+* second ladder at the same code for R_tap, fed 1 uA on its own supply to keep it out of the total
 Vdd_ref vdda_ref 0 {vdd}
-Iref 0 ref_top {iref}
+Iref 0 ref_top 1u
 Xreference vdda_ref 0 ref_top ref_tap s0 s1 s2 s3 s4 s5 trim_ladder
 
-.control
-save v(tap) v(vsense) v(ref_tap) v(pg) v(pc) i(vdd) i(vosc_supply) i(vloop) i(velem) i(vota) i(vosc) i(vcmp)
+* Give every node 1 TOhm to ground. Without it, the operating point at ss and -40 C
+* failed at some codes, where the oscillator rests at its balanced point. It adds
+* 0.06 pA to vsense, five orders below the element current.
+.options rshunt=1e12
 
-* feed the reference ladder with the loop current, then solve again
-op
-let iloop_first = i(vloop)
-alterparam iref = $&iloop_first
-reset
-set before = $curplot
-op
-strcmp same $curplot $before
-if $same = 0
-  echo "the second operating point did not run, so nothing is printed"
-  quit
-end
-let iref_a = @iref[dc]
+.control
+save v(tap) v(vsense) v(ref_tap) v(pg) v(ielem) v(vdda) v(top) v(iosc) v(icmp) v(iota)
+save v(xmirror.pc) v(xmirror.yl) v(xmirror.yo) v(xmirror.yc) v(xmirror.ya)
+save i(vdd) i(vosc_supply) i(vloop) i(velem) i(vota) i(vosc) i(vcmp)
+
+* Every mirror device must keep 4 UT plus 50 mV of source-drain voltage.
+let ut = 8.617333e-5 * ($temp + 273.15)
+let vsd_need = 4 * ut + 0.05
+let cases = 0
+let solved = 0
+let headroom_worst_mv = 1e3
+let tap_error_worst_mv = 0
+let ladder_error_worst_pct = 0
+
+foreach code 0 32 63
+  echo "slope code $code"
+  let cases = cases + 1
+
+* set the code bits, each from its own source
+  let bits = $code
+  foreach bit 0 1 2 3 4 5
+    let level = vdd * (floor(bits / 2) * 2 ne bits)
+    alter vs$bit dc = $&level
+    let bits = floor(bits / 2)
+  end
+
+  set before = $curplot
+  op
+  strcmp unchanged $curplot $before
+  if $unchanged = 0
+    echo "code $code: the operating point did not run"
+    continue
+  end
+  let solved = solved + 1
+  let iref_a = 1u
 
 * DR-1 check
-let tap_error_mv = (v(tap) - v(vsense)) * 1e3
-let vsense_mv = v(vsense) * 1e3
-let r_tap_kohm = v(ref_tap) / iref_a / 1e3
-let ladder_ratio_pct = (i(vloop) * v(ref_tap) / iref_a / v(vsense) - 1) * 100
+  let tap_error_mv = (v(tap) - v(vsense)) * 1e3
+  let ladder_ratio_pct = (i(vloop) * v(ref_tap) / iref_a / v(vsense) - 1) * 100
+  let vsense_mv = v(vsense) * 1e3
+  let r_tap_kohm = v(ref_tap) / iref_a / 1e3
+  echo "code $code: tap_error_mv $&tap_error_mv ladder_ratio_pct $&ladder_ratio_pct vsense_mv $&vsense_mv r_tap_kohm $&r_tap_kohm"
+  if abs(tap_error_mv) > tap_error_worst_mv
+    let tap_error_worst_mv = abs(tap_error_mv)
+  end
+  if abs(ladder_ratio_pct) > ladder_error_worst_pct
+    let ladder_error_worst_pct = abs(ladder_ratio_pct)
+  end
+
+* each mirror device's source-drain voltage
+  let vsd_main_loop = v(vdda) - v(xmirror.yl)
+  let vsd_main_osc = v(vdda) - v(xmirror.yo)
+  let vsd_main_cmp = v(vdda) - v(xmirror.yc)
+  let vsd_main_ota = v(vdda) - v(xmirror.ya)
+  let vsd_elem = v(vdda) - v(ielem)
+  let vsd_casc_loop = v(xmirror.yl) - v(top)
+  let vsd_casc_osc = v(xmirror.yo) - v(iosc)
+  let vsd_casc_cmp = v(xmirror.yc) - v(icmp)
+  let vsd_casc_ota = v(xmirror.ya) - v(iota)
+  compose vsd_all values $&vsd_main_loop $&vsd_main_osc $&vsd_main_cmp $&vsd_main_ota $&vsd_elem $&vsd_casc_loop $&vsd_casc_osc $&vsd_casc_cmp $&vsd_casc_ota
+  let vsd_min = vecmin(vsd_all)
+  let headroom_mv = (vsd_min - vsd_need) * 1e3
+  let ielem_v = v(ielem)
+  let pc_v = v(xmirror.pc)
+  echo "code $code: vsd main $&vsd_main_loop $&vsd_main_osc $&vsd_main_cmp $&vsd_main_ota element $&vsd_elem"
+  echo "code $code: vsd cascode $&vsd_casc_loop $&vsd_casc_osc $&vsd_casc_cmp $&vsd_casc_ota pc $&pc_v ielem $&ielem_v"
+  echo "code $code: headroom_mv $&headroom_mv"
+  if headroom_mv < headroom_worst_mv
+    let headroom_worst_mv = headroom_mv
+  end
 
 * branch currents
 * The oscillator rests at its balanced point, where the level buffer conducts, so its supply
 * current here is not the average while converting. The sensor bench measures that average.
-let iloop_ua = i(vloop) * 1e6
-let ielem_ua = i(velem) * 1e6
-let iota_ua = i(vota) * 1e6
-let iosc_ua = i(vosc) * 1e6
-let icmp_ua = i(vcmp) * 1e6
-let idda_dc_ua = -i(vdd) * 1e6
-let iconverter_ua = -(i(vdd) + i(vosc_supply)) * 1e6
-let ioscillator_dc_ua = i(vosc_supply) * 1e6
-let pg_v = v(pg)
-let pc_v = v(pc)
-print tap_error_mv ladder_ratio_pct vsense_mv r_tap_kohm
-print iloop_ua ielem_ua iota_ua iosc_ua icmp_ua
-print idda_dc_ua iconverter_ua ioscillator_dc_ua
-print pg_v pc_v
+  let iloop_ua = i(vloop) * 1e6
+  let ielem_ua = i(velem) * 1e6
+  let iota_ua = i(vota) * 1e6
+  let iosc_ua = i(vosc) * 1e6
+  let icmp_ua = i(vcmp) * 1e6
+  let iconverter_ua = -(i(vdd) + i(vosc_supply)) * 1e6
+  echo "code $code: iloop_ua $&iloop_ua ielem_ua $&ielem_ua iota_ua $&iota_ua iosc_ua $&iosc_ua icmp_ua $&icmp_ua iconverter_ua $&iconverter_ua"
+end
+
+* figures only when every code solved
+if solved = cases
+  let headroom_min_mv = headroom_worst_mv
+  let tap_error_max_mv = tap_error_worst_mv
+  let ladder_error_max_pct = ladder_error_worst_pct
+  print headroom_min_mv tap_error_max_mv ladder_error_max_pct
+else
+  echo "not every code solved, so nothing is printed"
+end
 .endc
 .end

@@ -7,11 +7,12 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Cen en 0 20f
 Vref vref_src 0 0.5
-Rref vref_src vref 10k
+Rref vref_src vref 1k
 Cref vref 0 2p
 
 * slope code, every bit from one source
 .param code_high=0
+.csparam vdd={vdd}
 Vcode code_src 0 {code_high*vdd}
 Rs0 code_src s0 1k
 Rs1 code_src s1 1k
@@ -21,11 +22,11 @@ Rs4 code_src s4 1k
 Rs5 code_src s5 1k
 
 * converter as in hibtherm_analog, opened at the OTA output
-Xelement ielem vsense 0 ptat_element
+Xelement ielem vsense 0 vdda ielem ptat_element
 Xota vdda 0 tap vsense drive iota en vi_ota
 Xladder vdda 0 top tap s0 s1 s2 s3 s4 s5 trim_ladder
 Xstartup vdda 0 en pg top vi_startup
-Xmirror vdda pg pc top_m iosc icmp iota ielem pmos_mirror
+Xmirror vdda 0 pg top_m iosc icmp iota ielem pmos_mirror
 Vladder top_m top 0
 
 * oscillator load
@@ -40,6 +41,29 @@ Cw_top top 0 5f
 Cw_iosc iosc 0 5f
 Cw_icmp icmp 0 5f
 
+* second converter, opened at pg for the dc sweep
+* pg is driven from the bench through 1k and the OTA output is left open, which is
+* all a dc sweep needs. It shares only the supply, enable, reference and code.
+Xelement_open ielem_o vsense_o 0 vdda ielem_o ptat_element
+Xota_open vdda 0 tap_o vsense_o drive_o iota_o en vi_ota
+Xladder_open vdda 0 top_o tap_o s0 s1 s2 s3 s4 s5 trim_ladder
+Xstartup_open vdda 0 en pg_o top_o vi_startup
+Xmirror_open vdda 0 pg_o top_om iosc_o icmp_o iota_o ielem_o pmos_mirror
+Vladder_open top_om top_o 0
+
+* The open copy's oscillator is held in reset from the bench, because at its
+* balanced dc point the sweep stopped on "timestep too small".
+Xcomparator_open vdda 0 iosc_o vref trip_o icmp_o comparator
+Xbuffer_open vdda 0 trip_o osc_out_o reset_free_o level_buffer
+Xcore_open 0 iosc_o reset_o osc_core
+Vreset reset_src 0 {vdd}
+Rreset reset_src reset_o 1k
+Cpin_open osc_out_o 0 10f
+Cfree_open reset_free_o 0 10f
+Cdrive_open drive_o 0 10f
+Vpg pg_src 0 {vdd}
+Rpg pg_src pg_o 1k
+
 * Middlebrook probe between the OTA output and pg
 * The loop is opened at pg, not at inp, because the mirror also feeds the element.
 * vsense rises with that current, a second and positive path through inn, which a
@@ -49,10 +73,21 @@ Cw_icmp icmp 0 5f
 Vbreak pg drive dc 0 ac {vinject}
 Iinject 0 pg dc 0 ac {iinject}
 
+* Give every node 1 TOhm to ground. Without it, the operating point at ss and -40 C
+* failed at some codes, where the oscillator rests at its balanced point. It adds
+* 0.06 pA to vsense, five orders below the element current.
+.options rshunt=1e12
+
+* Hold the local truncation error to its plain estimate, as the conversions do.
+.options trtol=1
+
 .control
-save v(pg) v(drive) v(tap) v(vsense) v(pc) i(vbreak) i(vladder)
+save v(pg) v(drive) v(tap) v(vsense) v(xmirror.pc) i(vbreak) i(vladder) v(tap_o) v(vsense_o) i(vladder_open)
 let measured = 0
 let signed = 0
+let swept = 0
+let changes_worst = 1
+let uic_worst = 0
 let pm_worst = 1000
 let sign_worst = 1
 
@@ -85,7 +120,7 @@ foreach code 0 63
   end
   let iloop_ua = i(vladder) * 1e6
   let pg_v = v(pg)
-  let pc_v = v(pc)
+  let pc_v = v(xmirror.pc)
   let tap_error_mv = (v(tap) - v(vsense)) * 1e3
   let startup_sink_ua = -i(vbreak) * 1e6
 
@@ -157,6 +192,45 @@ foreach code 0 63
   echo "code{$code}_dc_gain_db = $&dc_gain_db"
   echo "code{$code}_crossings = $&crossings"
 
+* sweep pg open loop and count sign changes of v(tap) - v(vsense) with current
+  alterparam iinject = 0
+  reset
+  set before = $curplot
+  dc vpg 0 $&vdd 4m
+  set dcplot = $curplot
+  strcmp unchanged $dcplot $before
+  if $unchanged = 0
+    set failed = 1
+  end
+  let difference = v(tap_o) - v(vsense_o)
+  let carrying = i(vladder_open) gt 10n
+  let sign_changes = 0
+  let k = 1
+  while k lt length(difference)
+    if carrying[k] & carrying[k - 1]
+      if (difference[k] gt 0) ne (difference[k - 1] gt 0)
+        let sign_changes = sign_changes + 1
+      end
+    end
+    let k = k + 1
+  end
+  let sweep_points = length(difference)
+  echo "code{$code}_sign_changes = $&sign_changes"
+
+* start from pg at VSSA with uic, compare the settled ladder current with the operating point
+  reset
+  set before = $curplot
+  tran 10n 15u 0 uic
+  set uicplot = $curplot
+  strcmp unchanged $uicplot $before
+  if $unchanged = 0
+    set failed = 1
+  end
+  meas tran iuic avg i(vladder) from=12u to=15u
+  let iloop_op = {$opplot}.iloop_ua
+  let uic_error_pct = 100 * (1e6 * iuic / iloop_op - 1)
+  echo "code{$code}_uic_error_pct = $&uic_error_pct"
+
 * Update the totals in the const plot, because a let in the ac plot would make a new vector there.
 * A read that fails leaves the failing values set above, and a total moves only inside a branch that ran.
   setplot const
@@ -167,6 +241,18 @@ foreach code 0 63
     let sign_found = {$tplot}.sign_code
     let pm_found = {$tplot}.pm_code
     let fc_found = {$tplot}.fc_hz
+    let changes_found = {$dcplot}.sign_changes
+    let sweep_found = {$dcplot}.sweep_points
+    let uic_found = {$uicplot}.uic_error_pct
+    if sweep_found gt 100
+      let swept = swept + 1
+      if abs(changes_found - 1) gt abs(changes_worst - 1)
+        let changes_worst = changes_found
+      end
+      if abs(uic_found) gt abs(uic_worst)
+        let uic_worst = uic_found
+      end
+    end
     if points_found eq 361
       let signed = signed + 1
       if sign_found lt sign_worst
@@ -196,6 +282,13 @@ end
 if measured eq 2
   let pm_deg = pm_worst
   print pm_deg
+end
+
+* one sign change means one operating point with current
+if swept eq 2
+  let sign_changes = changes_worst
+  let uic_error_pct = abs(uic_worst)
+  print sign_changes uic_error_pct
 end
 .endc
 .end

@@ -33,11 +33,11 @@ Rs4 s4_src s4 1k
 Rs5 s5_src s5 1k
 
 * converter with ammeters in the ladder and element legs
-Xelement ielem vsense 0 ptat_element
+Xelement ielem vsense 0 vdda ielem ptat_element
 Xota vdda 0 tap vsense pg iota en vi_ota
 Xladder vdda 0 top tap s0 s1 s2 s3 s4 s5 trim_ladder
 Xstartup vdda 0 en pg top vi_startup
-Xmirror vdda pg pc top_m iosc icmp iota ielem_m pmos_mirror
+Xmirror vdda 0 pg top_m iosc icmp iota ielem_m pmos_mirror
 Val top_m top 0
 Vae ielem_m ielem 0
 

@@ -27,6 +27,7 @@ SUPPLIES_V = (1.08, 1.2, 1.32)
 TRIM_SUPPLY_V = 1.2
 SHIFT_TEMP_C = 27.0
 MID_CODE = 32
+SWEEP_TEMPS_C = (-40.0, -25.0, -10.0, 5.0, 20.0, 30.0, 45.0, 60.0, 75.0, 90.0, 110.0)
 
 # Edges skipped and counted
 SKIP_EDGES = 1
@@ -35,8 +36,14 @@ MAX_DRIFT = 1e-4
 MAX_STEP = "10n"
 
 # First guess of the period at 27 C and code 32
-NOMINAL_PERIOD_S = 0.5e-6
-PERIOD_MARGIN = 1.15
+NOMINAL_PERIOD_S = 0.48e-6
+FIRST_MARGIN = 1.2
+PERIOD_MARGIN = 1.04
+
+# Shape of the count for the period guess: about R_tap^-1.17 over the codes, and
+# straight in temperature with its zero near -311 C
+CODE_POWER = 1.17
+COUNT_ZERO_K = -38.0
 
 DECK = """\
 * hibtherm conversion point
@@ -91,8 +98,10 @@ _CPU = re.compile(r"transient analysis time\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
 
 
 def scale(code, temp_c):
-    """Period relative to code 32 at 27 C, from R_tap(code) over T."""
-    return (0.77 + 0.0086 * code) / (0.77 + 0.0086 * MID_CODE) * (trim.KELVIN + 27.0) / (trim.KELVIN + temp_c)
+    """Period relative to code 32 at 27 C."""
+    ladder = (trim.LADDER_BASE + trim.LADDER_STEP * code) / (trim.LADDER_BASE + trim.LADDER_STEP * MID_CODE)
+    kelvin = (trim.KELVIN + 27.0 - COUNT_ZERO_K) / (trim.KELVIN + temp_c - COUNT_ZERO_K)
+    return ladder**CODE_POWER * kelvin
 
 
 class Converter:
@@ -102,6 +111,7 @@ class Converter:
         self.session = session
         self.wave = run_dir / "osc_out.txt"
         self.period_s = NOMINAL_PERIOD_S
+        self.margin = FIRST_MARGIN
         self.cpu_s = []
         self.options = ""
 
@@ -111,8 +121,10 @@ class Converter:
         self.session.command(
             f"alterparam code={code}\nalterparam vdd={vdd}\nreset\noption temp={temp_c} {self.options}"
         )
-        guess = self.period_s * PERIOD_MARGIN * scale(code, temp_c)
-        for stop in (guess * (SKIP_EDGES + PERIODS + 2), 2 * guess * (SKIP_EDGES + PERIODS + 2)):
+        # Stop just past the last counted edge, and run again longer only on a miss
+        guess = self.period_s * self.margin * scale(code, temp_c)
+        span = SKIP_EDGES + PERIODS + 1.5
+        for stop in (guess * span, 1.5 * guess * span):
             edges = self._edges(stop, vdd)
             if len(edges) > SKIP_EDGES + PERIODS:
                 break
@@ -126,6 +138,7 @@ class Converter:
                 f"period moved {100 * drift:.4f} % over the counted periods at code {code}, {temp_c:g} C, {vdd:g} V"
             )
         self.period_s = (counted[-1] - counted[0]) / PERIODS / scale(code, temp_c)
+        self.margin = PERIOD_MARGIN
         return count_from_edges(counted[0], counted[-1], PERIODS)
 
     def _edges(self, stop, vdd):
@@ -171,9 +184,42 @@ def convergence(deck, run_dir):
     return 0
 
 
+def curvature_sweep(deck, run_dir):
+    """Counts at the mid code over temperature at 1.2 V, and the curvature constant they give."""
+    counts = {}
+    with Session(deck, run_dir, run_dir / "ngspice.log") as session:
+        converter = Converter(session, run_dir)
+        for temp_c in SWEEP_TEMPS_C:
+            counts[temp_c] = converter.count(MID_CODE, temp_c, TRIM_SUPPLY_V)
+            print(f"{temp_c:g} C: {counts[temp_c]:.2f} counts", flush=True)
+
+    # fit kappa to the straight-line readings
+    low, high = trim.INSERTIONS_C
+    slope = (counts[high] - counts[low]) / (high - low)
+    numerator = 0.0
+    denominator = 0.0
+    for temp_c, count in counts.items():
+        linear = low + (count - counts[low]) / slope
+        shape = (linear - low) * (linear - high)
+        numerator += (temp_c - linear) * shape
+        denominator += shape * shape
+        print(f"count_{label(temp_c, TRIM_SUPPLY_V)} = {count:.2f}")
+    kappa = numerator / denominator
+    worst = max(abs(temp_c - (linear + kappa * (linear - low) * (linear - high)))
+                for temp_c, count in counts.items()
+                for linear in [low + (count - counts[low]) / slope])
+    print(f"slope_mid_code = {slope:.4f}")
+    print(f"kappa_per_k = {kappa:.4e}")
+    print(f"kappa_fit_error_c = {worst:.4f}")
+    print(f"conversion_cpu_s = {max(converter.cpu_s):.1f}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mismatch", action="store_true", help="trim one mismatch sample at 1.2 V only")
+    parser.add_argument("--sweep", action="store_true",
+                        help="convert at the mid code over temperature and fit the curvature constant")
     parser.add_argument("--convergence", action="store_true",
                         help="convert once at reltol 1e-4 and once at 1e-5 at the corner's own point")
     args = parser.parse_args()
@@ -189,6 +235,8 @@ def main():
 
     if args.convergence:
         return convergence(deck, run_dir)
+    if args.sweep:
+        return curvature_sweep(deck, run_dir)
 
     with Session(deck, run_dir, run_dir / "ngspice.log") as session:
         converter = Converter(session, run_dir)
@@ -204,9 +252,14 @@ def main():
         print(f"chosen slope code {result.slope_code}, offset {result.offset}", flush=True)
 
         # read back at the trimmed code
+        # A mismatch sample takes its 30 and 90 C counts from the prediction, which the
+        # corner runs check against conversions at the chosen code.
+        readback_temps = RESIDUAL_TEMPS_C
+        if args.mismatch:
+            readback_temps = tuple(temp_c for temp_c in RESIDUAL_TEMPS_C if temp_c not in trim.INSERTIONS_C)
         counts = {}
         for vdd in supplies:
-            for temp_c in RESIDUAL_TEMPS_C:
+            for temp_c in readback_temps:
                 counts[temp_c, vdd] = converter.count(result.slope_code, temp_c, vdd)
                 print(f"{temp_c:g} C, {vdd:g} V: {counts[temp_c, vdd]:.2f} counts", flush=True)
         if not args.mismatch:
@@ -216,9 +269,16 @@ def main():
 
     # compare the insertions with the prediction
     predict = trim.predictor(trim.collect_counts(rows))
-    for temp_c in trim.INSERTIONS_C:
-        miss = counts[temp_c, TRIM_SUPPLY_V] - predict(result.slope_code, temp_c)
-        print(f"prediction_miss_{label(temp_c, TRIM_SUPPLY_V)} = {miss:.2f}")
+    if args.mismatch:
+        for temp_c in trim.INSERTIONS_C:
+            counts[temp_c, TRIM_SUPPLY_V] = predict(result.slope_code, temp_c)
+    else:
+        misses = []
+        for temp_c in trim.INSERTIONS_C:
+            miss = counts[temp_c, TRIM_SUPPLY_V] - predict(result.slope_code, temp_c)
+            misses.append(miss)
+            print(f"prediction_miss_{label(temp_c, TRIM_SUPPLY_V)} = {miss:.2f}")
+        print(f"prediction_miss_max = {max(abs(miss) for miss in misses):.2f}")
 
     # judge the readings
     errors = {}

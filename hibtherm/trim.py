@@ -1,4 +1,4 @@
-"""Two-point slope and offset trim"""
+"""Two-insertion slope and offset trim"""
 
 import argparse
 import csv
@@ -10,11 +10,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 INSERTIONS_C = (30.0, 90.0)
-TRIM_CODES = (8, 56)
+TRIM_CODES = (8, 32, 56)
 TARGET_SLOPE = 25.0
 CENTRE_C = 35.0
 CODE_MIN = 0
 CODE_MAX = 63
+
+# R_tap(code) = R_TT * (LADDER_BASE + LADDER_STEP * code)
+LADDER_BASE = 0.77
+LADDER_STEP = 0.0086
 READING_ORIGIN_C = 50.0
 
 # rppd temperature coefficients, IHP SG13G2 process specification
@@ -79,7 +83,12 @@ def curvature(tc1=RPPD_TC1, tc2=RPPD_TC2, dead_time_fraction=0.0, centre_c=None)
     return p_1 / p - p_2 / (2 * p_1)
 
 
-KAPPA = curvature()
+# Curvature constant of the whole converter
+# Fitted to conversions at code 32 from -40 to 110 C at tt and 1.2 V by
+# `signoff sim signoff/hibtherm.toml sweep --corner tt` (kappa_per_k, fit error
+# 0.04 C). The element's own curvature cancels nearly all of the rppd's
+# 3.4e-4 per kelvin that curvature() gives, so the constant is small.
+KAPPA = 4.66e-6
 
 
 def linear_reading_c(d):
@@ -118,7 +127,8 @@ def _code(value):
     if not CODE_MIN <= code <= CODE_MAX:
         raise TrimError(f"code {code} is outside {CODE_MIN} to {CODE_MAX}")
     if code not in TRIM_CODES:
-        raise TrimError(f"code {code} is not a measured trim code ({TRIM_CODES[0]} or {TRIM_CODES[1]})")
+        listed = ", ".join(str(trim_code) for trim_code in TRIM_CODES)
+        raise TrimError(f"code {code} is not a measured trim code ({listed})")
     return code
 
 
@@ -168,20 +178,34 @@ def collect_counts(rows):
     return counts
 
 
+def ladder_log_resistance(code):
+    return math.log(LADDER_BASE + LADDER_STEP * code)
+
+
 def predictor(counts):
-    """Return N(code, temp) from the four counts, with 1/N linear in the code."""
-    first, second = TRIM_CODES
-    lines = {}
-    for temp in INSERTIONS_C:
-        slope = (1 / counts[temp, second] - 1 / counts[temp, first]) / (second - first)
-        lines[temp] = (1 / counts[temp, first] - slope * first, slope)
+    """Return N(code, temp) from the six counts.
+
+    With vsense independent of its current, N would go as 1/R_tap. Because vsense
+    rises with its current, N goes roughly as R_tap^(-1/(1 - g)), and g itself
+    moves with the code. ln N is therefore taken as a quadratic in ln R_tap
+    through the three measured codes, with R_tap in the ladder's own
+    proportions. A quadratic in the code itself misses counts that bend as
+    R^1.17 by 4.5 counts at code 0 and 1.6 counts at code 4.
+    """
+    def log_count(code, temp):
+        position = ladder_log_resistance(code)
+        total = 0.0
+        for measured in TRIM_CODES:
+            weight = 1.0
+            for other in TRIM_CODES:
+                if other != measured:
+                    weight *= (position - ladder_log_resistance(other)) / (
+                        ladder_log_resistance(measured) - ladder_log_resistance(other))
+            total += weight * math.log(counts[temp, measured])
+        return total
 
     def predict(code, temp):
-        intercept, slope = lines[temp]
-        inverse = intercept + slope * code
-        if inverse <= 0:
-            raise TrimError(f"counts predict no finite count at code {code}, {temp:g} C")
-        return 1 / inverse
+        return math.exp(log_count(code, temp))
 
     return predict
 

@@ -31,12 +31,4 @@ XMOFF1 pb en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMOFF2 x enb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMOFF3 iota enb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* wire load estimates
-CWX x vssa 3f
-CWM m vssa 2f
-CWTAIL tail vssa 2f
-CWPB pb vssa 3f
-CWOUT out vssa 5f
-CWINP inp vssa 3f
-CWINN inn vssa 3f
 .ends vi_ota

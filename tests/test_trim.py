@@ -11,9 +11,11 @@ from hibtherm.trim import (
     CENTRE_C,
     INSERTIONS_C,
     KAPPA,
+    curvature,
     TARGET_SLOPE,
     TRIM_CODES,
     TrimError,
+    predictor,
     solve_trim,
     temperature_c,
 )
@@ -22,16 +24,16 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-def ladder_count(scale, code, temp_c):
-    return scale * (temp_c + 273.15) / (0.77 + 0.0086 * code)
+def ladder_count(scale, code, temp_c, power=1.0):
+    return scale * (temp_c + 273.15) / (0.77 + 0.0086 * code) ** power
 
 
 def scale_for(code):
     return TARGET_SLOPE * (0.77 + 0.0086 * code)
 
 
-def insertion_rows(scale, temps=INSERTIONS_C):
-    return [(temp, code, round(ladder_count(scale, code, temp))) for temp in temps for code in TRIM_CODES]
+def insertion_rows(scale, temps=INSERTIONS_C, power=1.0):
+    return [(temp, code, round(ladder_count(scale, code, temp, power))) for temp in temps for code in TRIM_CODES]
 
 
 # Known codes from the ladder model
@@ -47,6 +49,39 @@ def test_known_code(code):
     # Check the trimmed reading at the centre
     reading = round(ladder_count(scale, code, CENTRE_C)) + result.offset
     assert abs(reading - TARGET_SLOPE * (CENTRE_C + 50)) <= 1
+
+
+# Counts that bend as R^1.17, as a current-dependent vsense makes them
+
+@pytest.mark.parametrize("code", [4, 27, 59])
+def test_bent_counts_pick_known_code(code):
+    scale = TARGET_SLOPE * (0.77 + 0.0086 * code) ** 1.17
+    result = solve_trim(insertion_rows(scale, power=1.17))
+
+    assert result.slope_code == code
+    reading = round(ladder_count(scale, code, CENTRE_C, 1.17)) + result.offset
+    assert abs(reading - TARGET_SLOPE * (CENTRE_C + 50)) <= 1
+
+
+def test_bent_counts_predicted_at_every_code():
+    scale = TARGET_SLOPE * (0.77 + 0.0086 * 27) ** 1.17
+    counts = {(temp, code): count for temp, code, count in insertion_rows(scale, power=1.17)}
+    predict = predictor(counts)
+
+    # Compare with the exact count, and with a straight line through codes 8 and 56
+    # The comparison covers codes 4 to 59, where every chosen code must lie. The
+    # rounded counts leave 1.1 to 1.2 counts of extrapolation error at codes 0 and 1.
+    worst_quadratic = 0.0
+    worst_straight = 0.0
+    for temp in INSERTIONS_C:
+        low, high = 1 / counts[temp, 8], 1 / counts[temp, 56]
+        for code in range(4, 60):
+            exact = ladder_count(scale, code, temp, 1.17)
+            straight = 1 / (low + (high - low) * (code - 8) / 48)
+            worst_quadratic = max(worst_quadratic, abs(predict(code, temp) - exact))
+            worst_straight = max(worst_straight, abs(straight - exact))
+    assert worst_quadratic < 1.0
+    assert worst_straight > 5.0
 
 
 def test_swapped_insertions_give_same_codes():
@@ -87,16 +122,16 @@ def refused(rows, pattern):
 
 
 def test_missing_row():
-    refused(typical_rows()[:3], "count missing at 90 C, code 56")
+    refused(typical_rows()[:5], "count missing at 90 C, code 56")
 
 
 def test_empty_count():
-    refused(replace(typical_rows(), 1, count=""), "count missing at 30 C, code 56")
+    refused(replace(typical_rows(), 2, count=""), "count missing at 30 C, code 56")
 
 
 def test_falling_counts():
     rows = typical_rows()
-    falling = [(temp, code, rows[(index + 2) % 4][2]) for index, (temp, code, _) in enumerate(rows)]
+    falling = [(temp, code, rows[(index + 3) % 6][2]) for index, (temp, code, _) in enumerate(rows)]
     refused(falling, "count at code 8 falls from 30 C to 90 C")
 
 
@@ -113,7 +148,7 @@ def test_code_not_measured():
 
 
 def test_temperature_not_insertion():
-    refused(replace(typical_rows(), 2, temp=85.0), "temperature 85 C is not an insertion")
+    refused(replace(typical_rows(), 3, temp=85.0), "temperature 85 C is not an insertion")
 
 
 def test_chosen_code_zero():
@@ -125,15 +160,15 @@ def test_chosen_code_top():
 
 
 def test_zero_count():
-    refused(replace(typical_rows(), 3, count=0), "count 0 at 90 C, code 56 is not positive")
+    refused(replace(typical_rows(), 5, count=0), "count 0 at 90 C, code 56 is not positive")
 
 
 def test_negative_count():
-    refused(replace(typical_rows(), 3, count=-5), "count -5 at 90 C, code 56 is not positive")
+    refused(replace(typical_rows(), 5, count=-5), "count -5 at 90 C, code 56 is not positive")
 
 
 def test_text_count():
-    refused(replace(typical_rows(), 2, count="abc"), "count 'abc' at 90 C, code 8 is not a number")
+    refused(replace(typical_rows(), 3, count="abc"), "count 'abc' at 90 C, code 8 is not a number")
 
 
 def test_duplicate_row():
@@ -155,11 +190,11 @@ def test_kappa_known_answer():
     first = (above - below) / (2 * step)
     second = (above - 2 * middle + below) / step**2
 
-    assert KAPPA == pytest.approx(-0.5 * second / first, rel=1e-4)
-    assert 2e-4 < KAPPA < 4.5e-4
+    assert curvature() == pytest.approx(-0.5 * second / first, rel=1e-4)
+    assert 2e-4 < curvature() < 4.5e-4
 
 
-def test_kappa_removes_rppd_curvature():
+def test_rppd_curvature_removed():
     low, high = INSERTIONS_C
     low_count, high_count = kelvin_over_resistance(low), kelvin_over_resistance(high)
 
@@ -167,7 +202,7 @@ def test_kappa_removes_rppd_curvature():
     # Third-order terms leave about +0.5 C at -40 C after the correction.
     for temp, linear_error, residual in ((-40.0, -2.75, 0.6), (110.0, -0.57, 0.1)):
         linear = low + (high - low) * (kelvin_over_resistance(temp) - low_count) / (high_count - low_count)
-        corrected = linear + KAPPA * (linear - low) * (linear - high)
+        corrected = linear + curvature() * (linear - low) * (linear - high)
         assert linear - temp == pytest.approx(linear_error, abs=0.02)
         assert abs(corrected - temp) < residual
 

@@ -7,21 +7,27 @@ from pathlib import Path
 BITS = 6
 TAPS = 1 << BITS
 
-# rppd at W = 2 um: 260 ohm/sq plus 35 ohm.um of heads per resistor
+# rppd at W = 2 um, as the kit's model computes it: 260 ohm/sq over W + 12 nm, and 35 ohm.um at each of the two heads
 WIDTH_UM = 2.0
 SHEET_OHM = 260.0
 HEAD_OHM_UM = 35.0
-R_TT = 97.0e3
+WIDTH_OFFSET_UM = 0.012
+GRID_UM = 0.005
+R_TT = 65.0e3
 BASE_FRACTION = 0.77
 STEP_FRACTION = 0.0086
 
+# One base segment over each unit segment, so that the base row of the layout has the unit row's pitch
+BASE_SEGMENTS = TAPS
+
 
 def length_um(resistance):
-    return (resistance - HEAD_OHM_UM / WIDTH_UM) * WIDTH_UM / SHEET_OHM
+    body = resistance - 2 * HEAD_OHM_UM / WIDTH_UM
+    return round(body * (WIDTH_UM + WIDTH_OFFSET_UM) / SHEET_OHM / GRID_UM) * GRID_UM
 
 
 def netlist():
-    base_um = length_um(BASE_FRACTION * R_TT)
+    base_um = length_um(BASE_FRACTION * R_TT / BASE_SEGMENTS)
     unit_um = length_um(STEP_FRACTION * R_TT)
     lines = [
         "* trim ladder",
@@ -29,8 +35,13 @@ def netlist():
         "",
         ".subckt trim_ladder vdda vssa top tap s0 s1 s2 s3 s4 s5",
         "",
-        "* base resistor",
-        f"XRB t0 vssa vssa rppd w={WIDTH_UM:g}u l={base_um:.3f}u",
+        "* base resistor in equal series segments, b1 next to vssa",
+    ]
+    for index in range(BASE_SEGMENTS):
+        upper = "t0" if index == BASE_SEGMENTS - 1 else f"b{index + 1}"
+        lower = "vssa" if index == 0 else f"b{index}"
+        lines.append(f"XRB{index} {upper} {lower} vssa rppd w={WIDTH_UM:g}u l={base_um:.3f}u")
+    lines += [
         "",
         "* unit segments, tap c sits c units above the base",
     ]
@@ -56,9 +67,6 @@ def netlist():
             merged.append(out)
         nodes = merged
 
-    lines += ["", "* wire load estimates", "CWTOP top vssa 5f", "CWTAP tap vssa 10f"]
-    for bit in range(BITS):
-        lines.append(f"CWS{bit} s{bit} vssa 3f")
     lines += [".ends trim_ladder", ""]
     return "\n".join(lines)
 
@@ -67,7 +75,7 @@ def main():
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "spice" / "trim_ladder.sp"
     print(f"writing {target}")
     target.write_text(netlist())
-    print(f"{TAPS + 1} resistors and {2 * TAPS - 2} switches written")
+    print(f"{BASE_SEGMENTS + TAPS} resistors and {2 * TAPS - 2} switches written")
 
 
 if __name__ == "__main__":

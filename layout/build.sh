@@ -1,0 +1,23 @@
+#!/bin/sh
+# Drawn block GDS
+
+set -e
+cd "$(dirname "$0")/.."
+: "${KLAYOUT_PATH:=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout}"
+export KLAYOUT_PATH
+mkdir -p build/gds
+
+# Run each block's script, one at a time because of the kit's PCells
+for script in layout/*.py; do
+    case $script in
+        layout/kit.py | layout/snapshot.py) continue ;;
+    esac
+    gds="build/gds/$(basename "$script" .py).gds"
+    rm -f "$gds"
+    echo "drawing $script"
+    klayout -zz -r "$script"
+    if [ ! -s "$gds" ]; then
+        echo "$script wrote no $gds" >&2
+        exit 1
+    fi
+done
