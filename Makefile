@@ -4,7 +4,7 @@ RTL_DIR := build/rtl
 COUNTER := rtl/hibtherm_counter.sv
 IVERILOG := iverilog -g2012
 
-.PHONY: rtl gds test clean
+.PHONY: rtl gds extracted test clean
 
 rtl: $(RTL_DIR)/hibtherm_counter.vvp $(RTL_DIR)/hibtherm_counter_w32.vvp
 
@@ -21,7 +21,17 @@ $(RTL_DIR)/hibtherm_counter_w32.vvp: $(COUNTER)
 gds:
 	sh layout/build.sh
 
-test: rtl gds
+# Extract the drawn core and reduce it for simulation
+DRAWN := ptat_element vi_ota pmos_mirror trim_ladder
+extracted: gds
+	@mkdir -p build/reduced
+	for cell in $(DRAWN); do signoff extract signoff/hibtherm.toml $$cell || exit 1; done
+	for cell in ptat_element vi_ota pmos_mirror; do \
+		python3 tools/reduce_netlist.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
+	python3 tools/reduce_netlist.py --grounded build/extracted/trim_ladder.spice build/reduced/trim_ladder.spice
+
+test: rtl extracted
 	python3 -m pytest
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -29,4 +39,7 @@ test: rtl gds
 	done
 
 clean:
-	rm -rf $(RTL_DIR) build/gds
+	rm -rf $(RTL_DIR) build/gds build/extracted build/reduced
+
+# Corner crossings, outside CI
+include crossings/Makefile.inc

@@ -11,7 +11,7 @@ Ren en_src en 1k
 Cen en 0 1p
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
-Cref vref 0 2p
+Cref vref 0 10p
 
 * set the slope code through 1k
 Vs0 s0_src 0 {vdd*(code-2*floor(code/2))}
@@ -59,6 +59,11 @@ Iinject 0 fg dc 0 ac {iinject}
 * microvolts and the balance compares pA with a 0.15 uA element current. The
 * sign-off's reltol of 1e-4 is about 10 uV on vsense.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+* Give every node 1 TOhm to ground, which the operating point at ss and -40 C needs
+* to converge without gmin and source stepping. It adds about 1 pA to a microampere
+* branch.
+.options rshunt=1e12
 
 .control
 * Every case counts as failed until its vectors are read back, because an if on

@@ -1,6 +1,6 @@
 hibtherm PTAT element vsense at about 0.2 uA
 
-* feed ielem from the supply, about 0.2 uA at tt and 27 C
+* feed ielem from the supply, 0.2 uA at tt and 27 C
 VDDA vdda 0 {vdd}
 Rfeed vdda ielem 2.8meg
 
@@ -11,16 +11,17 @@ Xelement ielem vsense 0 vdda ielem ptat_element
 XMinn 0 vsense tail vdda sg13_lv_pmos w=2u l=1u ng=1
 Rtail vdda tail 4meg
 
-* thermal voltage at the run's temperature
+* compute kT/q at the run's temperature
+* vsense is judged in thermal voltages, so one window holds at -40, 27 and 110 C.
 Bthermal ut 0 V=8.617333e-5*(temper+273.15)
 
 .control
 save v(vsense) v(ielem) v(ut) v(vdda)
 op
 let ielem_ua = (v(vdda) - v(ielem))/2.8e6/1u
+let vielem = v(ielem)
 let vsense_mv = v(vsense)/1m
 let vsense_ut = v(vsense)/v(ut)
-let vielem = v(ielem)
 print ielem_ua vielem vsense_mv vsense_ut
 .endc
 

@@ -8,7 +8,7 @@ Ren en_src en 1k
 Cen en 0 20f
 Vref vref_src 0 0.5
 Rref vref_src vref 1k
-Cref vref 0 2p
+Cref vref 0 10p
 
 * slope code, every bit from one source
 .param code_high=0

@@ -18,7 +18,7 @@ Ren en_src en 100
 Cen en 0 20f
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
-Cref vref 0 2p
+Cref vref 0 10p
 
 * slope code
 Vs0 s0_src 0 {vdd*(code-2*floor(code/2))}
@@ -75,6 +75,11 @@ acounter [clk_d rst_d osc_d start_d
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 acount [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d]
 + [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] bridge_out
+
+* Give every node 1 TOhm to ground, which the operating point at ss and -40 C needs
+* to converge without gmin and source stepping. It adds about 1 pA to a microampere
+* branch.
+.options rshunt=1e12
 
 .control
 save clk_pin osc_out done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 i(vdd)

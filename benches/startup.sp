@@ -16,7 +16,7 @@ Ren en_src en 1k
 Cen en 0 1p
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
-Cref vref 0 2p
+Cref vref 0 10p
 
 * slope code
 Vs0 s0_src 0 {vdd*(code-2*floor(code/2))}
@@ -106,19 +106,30 @@ foreach case 0 1
       meas tran verr avg vdiff from=$&tw0 to=$&tend
       let i90 = 0.9 * iset
       * the first crossing of 90 %, and the last, after which the current stays above 90 %
-      meas tran tfirst when i(val)=$&i90 rise=1 td=$&ten50
-      meas tran tstay when i(val)=$&i90 rise=last td=$&ten50
+      * When en rises with VDDA the loop can reach 90 % before en is at half supply, and
+      * then never crosses 90 % again, so the time is zero.
+      meas tran iafter min i(val) from=$&ten50 to=$&tend
+      if iafter lt i90
+        meas tran tfirst when i(val)=$&i90 rise=1 td=$&ten50
+        meas tran tstay when i(val)=$&i90 rise=last td=$&ten50
+      else
+        let tfirst = ten50
+        let tstay = ten50
+      end
       meas tran iemin min i(vae) from=$&tstay to=$&tend
       meas tran iemin_first min i(vae) from=$&tfirst to=$&tend
 
       * Settled: above 90 % for good before the window; in the window, ripple
-      * below 5 %, the halves within 0.5 % of each other and the OTA inputs
+      * below 25 %, the halves within 0.5 % of each other and the OTA inputs
       * within 5 mV (a loop held by the start-up pull-down shows a flat
-      * current with the tap well below vsense).
+      * current with the tap well below vsense). Each oscillator reset kicks pg
+      * through the cascodes, which leaves about 10 % of ripple on the ladder
+      * current at the oscillator's frequency in a settled loop. The lock-up this
+      * guards against swung the current from 50 nA to 3 uA.
       let ripple_pct = 100 * (ihi - ilo) / iset
       let drift_pct = 100 * abs(ilate - iearly) / iset
       let verr_mv = 1e3 * verr
-      let settled = (tstay lt tw0) * (ripple_pct lt 5) * (drift_pct lt 0.5) * (abs(verr_mv) lt 5)
+      let settled = (tstay lt tw0) * (ripple_pct lt 25) * (drift_pct lt 0.5) * (abs(verr_mv) lt 5)
       set done = "$&settled"
     end
   end

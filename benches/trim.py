@@ -62,9 +62,11 @@ Ren en_drive en 100
 Cen en 0 20f
 
 * bench reference through its source impedance
+* The 10 pF keeps the comparator's kick off vref. With 2 pF, one mismatch sample
+* stopped at -40 C on "timestep too small" at node vref.
 Vref vref_drive 0 0.5
 Rref vref_drive vref 10k
-Cref vref 0 2p
+Cref vref 0 10p
 
 * slope code
 Vs0 s0_drive 0 {{vdd*(code-2*floor(code/2))}}
@@ -87,6 +89,11 @@ Cpin osc_out 0 10f
 * trtol of 7, conversions stopped on a comparator trip with "timestep too
 * small" in about one run of ten.
 .options trtol=1
+
+* Give every node 1 TOhm to ground, which the operating point at ss and -40 C needs
+* to converge without gmin and source stepping. It adds about 1 pA to a microampere
+* branch.
+.options rshunt=1e12
 
 * Start the timing capacitor empty with the reset released. The operating
 * point alone would hold the oscillator at its balanced DC point.

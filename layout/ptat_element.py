@@ -15,8 +15,8 @@ PITCH_Y = 5.7
 LINE = 0.3
 TRACK = 0.4
 
-# Unit array, bottom row first: ring dummies around a 3 x 3 common-centroid core.
-# M1 fills the rows above and below M2, so its centroid sits on M2 in both directions.
+# Unit array, bottom row first
+# M1 fills the rows below and above M2, which puts its centroid on M2 in both directions.
 ARRAY = [
     ["dummy", "dummy", "dummy", "dummy", "dummy"],
     ["dummy", "m1", "m1", "m1", "dummy"],
@@ -85,13 +85,14 @@ def main():
     for row, names in enumerate(ARRAY):
         for column, name in enumerate(names):
             x, y = column * PITCH_X, row * PITCH_Y
-            units[row, column] = (name, Mos(block, "nmos", UNIT_W, UNIT_L, 1, x, y, bare=name == "dummy"))
+            units[row, column] = Mos(block, "nmos", UNIT_W, UNIT_L, 1, x, y, bare=name == "dummy")
+    roles = {name: [(row, column) for (row, column) in units if ARRAY[row][column] == name]
+             for name in ("m1", "m2", "mp")}
+    centre_row = roles["m2"][0][0]
+    print(f"placed {len(units)} units, M1 in {len(roles['m1'])} of them")
 
     def top(row):
         return row * PITCH_Y + UNIT_HEIGHT
-
-    def unit(row, column):
-        return units[row, column][1]
 
     ielem_low = top(0) + LOW_OFFSET
     vsense_low = top(1) + LOW_OFFSET
@@ -99,63 +100,58 @@ def main():
     vsense_high = top(2) + HIGH_OFFSET
     ielem_high = top(3) + LOW_OFFSET
     top_rail = top(4) + TOP_RAIL_OFFSET
-    levels = {"ielem_low": ielem_low, "vsense_low": vsense_low, "vssa_mid": vssa_mid,
-              "vsense_high": vsense_high, "ielem_high": ielem_high}
-    tracks = {name: [] for name in levels}
+    tracks = {level: [] for level in (ielem_low, vsense_low, vssa_mid, vsense_high, ielem_high)}
 
-    # take M1 drains out and its sources in, drain strip on the left in every unit
-    # Every active unit keeps its drain on the left, so that the current runs the same way in all of them.
-    for row, drain_track, drain_y, source_track, source_y in (
-            (1, "ielem_low", ielem_low, "vsense_low", vsense_low),
-            (3, "ielem_high", ielem_high, "vsense_high", vsense_high)):
-        for column in (1, 2, 3):
-            m1 = unit(row, column)
-            (m1.down if row == 1 else m1.up)([0], drain_y)
-            (m1.up if row == 1 else m1.down)([1], source_y)
-            block.via(m1.centre(0), drain_y, "Metal1", "Metal2")
-            block.via(m1.centre(1), source_y, "Metal1", "Metal2")
-            tracks[drain_track].append(m1.centre(0))
-            tracks[source_track].append(m1.centre(1))
+    # wire M1 drains outward, sources inward
+    # Every active unit has its drain on the left strip, so the current runs the same way in all of them.
+    for row, column in roles["m1"]:
+        m1 = units[row, column]
+        if row < centre_row:
+            drain_y, source_y = ielem_low, vsense_low
+            m1.down([0], drain_y)
+            m1.up([1], source_y)
+        else:
+            drain_y, source_y = ielem_high, vsense_high
+            m1.up([0], drain_y)
+            m1.down([1], source_y)
+        for strip, y in ((0, drain_y), (1, source_y)):
+            block.via(m1.centre(strip), y, "Metal1", "Metal2")
+            tracks[y].append(m1.centre(strip))
 
-    # run M2's drain through its own strip from one vsense track to the other
-    m2 = unit(2, 2)
+    # run M2's drain strip between both vsense tracks
+    m2 = units[roles["m2"][0]]
     m2.down([0], vsense_low)
     m2.up([0], vsense_high)
-    for y, name in ((vsense_low, "vsense_low"), (vsense_high, "vsense_high")):
-        block.via(m2.centre(0), y, "Metal1", "Metal2")
-        tracks[name].append(m2.centre(0))
     m2.up([1], vssa_mid)
-    block.via(m2.centre(1), vssa_mid, "Metal1", "Metal2")
-    tracks["vssa_mid"].append(m2.centre(1))
+    for strip, y in ((0, vsense_low), (0, vsense_high), (1, vssa_mid)):
+        block.via(m2.centre(strip), y, "Metal1", "Metal2")
+        tracks[y].append(m2.centre(strip))
 
-    # join the pull-down diode's drain to its gate pad, source to vssa
-    diode = unit(2, 1)
+    # join the pull-down diode's drain to its gate
+    diode = units[roles["mp"][0]]
     diode.up([0], diode.gate.y + 0.2)
     block.box("Metal1", diode.gate.x - 0.2, diode.gate.y - 0.2, diode.strips[0][1], diode.gate.y + 0.2)
     diode.up([1], vssa_mid)
     block.via(diode.centre(1), vssa_mid, "Metal1", "Metal2")
-    tracks["vssa_mid"].append(diode.centre(1))
+    tracks[vssa_mid].append(diode.centre(1))
 
-    # tie the core dummy and the right column's middle dummy on one bar out to the rail
-    core_dummy = unit(2, 3)
+    # tie the core dummy through to the right rail
+    core_dummy = units[2, 3]
     tie_dummy(block, core_dummy, vssa_mid)
-    tie_dummy(block, unit(2, 4), vssa_mid)
+    tie_dummy(block, units[2, 4], vssa_mid)
     bar(block, core_dummy.gate.x - 0.2, RIGHT_RAIL, vssa_mid)
     tap_x = core_dummy.centre(1) - 1.5
     block.via(tap_x, vssa_mid, "Metal1", "Metal2")
-    tracks["vssa_mid"].append(tap_x)
+    tracks[vssa_mid].append(tap_x)
 
-    # draw the signal tracks
-    for name, xs in tracks.items():
-        y = levels[name]
-        if name.startswith("ielem"):
-            block.wire("Metal2", min(xs) - 0.2, y, IELEM_X, y, TRACK)
-        else:
-            block.wire("Metal2", min(xs) - 0.2, y, max(xs) + 0.2, y, TRACK)
+    # draw the tracks, ielem out to its column
+    for y, xs in tracks.items():
+        end = IELEM_X if y in (ielem_low, ielem_high) else max(xs) + 0.2
+        block.wire("Metal2", min(xs) - 0.2, y, end, y, TRACK)
 
-    # tie the side columns of the ring to the side rails
+    # tie the side columns to the rails
     for row in (1, 2, 3):
-        left, right = unit(row, 0), unit(row, 4)
+        left, right = units[row, 0], units[row, 4]
         tie_y = top(row) + LOW_OFFSET
         tie_dummy(block, left, tie_y)
         bar(block, LEFT_RAIL, left.strips[1][1], tie_y)
@@ -163,32 +159,32 @@ def main():
             tie_dummy(block, right, tie_y)
             bar(block, right.gate.x - 0.2, RIGHT_RAIL, tie_y)
 
-    # tie the top row up to the top rail
+    # tie the top row upward
     for column in range(5):
-        tie_dummy(block, unit(4, column), top_rail)
+        tie_dummy(block, units[4, column], top_rail)
 
-    # tie the bottom row down to the bottom rail, gate pads along each unit's left edge
+    # tie the bottom row downward
+    # The gate pads come down beside each unit, because M1's drains fill the channel above.
     for column in range(5):
-        dummy = unit(0, column)
+        dummy = units[0, column]
         dummy.down([0, 1], BOTTOM_RAIL)
         block.box("Metal1", dummy.gate.x - 0.2, BOTTOM_RAIL, dummy.gate.x + 0.2, dummy.gate.y + 0.2)
 
-    # draw the rails over a ring of substrate ties
+    # draw the rails over substrate ties
     ptap_ring(block, LEFT_RAIL, RIGHT_RAIL, BOTTOM_RAIL, top_rail)
     bar(block, LEFT_RAIL - RAIL / 2, CAP_X + 2.5, BOTTOM_RAIL, RAIL)
     bar(block, LEFT_RAIL - RAIL / 2, RIGHT_RAIL + RAIL / 2, top_rail, RAIL)
     for x in (LEFT_RAIL, RIGHT_RAIL):
         block.box("Metal1", x - RAIL / 2, BOTTOM_RAIL, x + RAIL / 2, top_rail)
 
-    # join the gate tracks on Metal3 left of the ring
-    gate_rows = {row: [unit(row, column) for column in (1, 2, 3) if units[row, column][0] != "dummy"]
-                 for row in (1, 2, 3)}
-    for row, devices in gate_rows.items():
+    # join the gates on Metal3
+    for row in (1, 2, 3):
         y = top(row) + GATE_OFFSET
-        line(block, "Metal2", GATE_X, y, max(device.gate.x for device in devices), y)
+        ends = [units[place].gate.x for role in roles.values() for place in role if place[0] == row]
+        line(block, "Metal2", GATE_X, y, max(ends), y)
         block.via(GATE_X, y, "Metal2", "Metal3")
 
-    # place the follower below the ring, source up to the gate column
+    # place the follower below the ring
     follower = Mos(block, "nmos", "0.3u", "10u", 1, FOLLOWER_X, FOLLOWER_Y)
     gate_foot = FOLLOWER_Y + 1.2
     follower.up([0], gate_foot)
@@ -200,25 +196,27 @@ def main():
     fg_x = follower.gate.x - 0.8
     line(block, "Metal2", fg_x, follower.gate.y, follower.gate.x, follower.gate.y)
 
-    # join the ielem tracks on Metal3 right of the ring
+    # join the ielem tracks on Metal3
     for y in (ielem_low, ielem_high):
         block.via(IELEM_X, y, "Metal2", "Metal3")
     line(block, "Metal3", IELEM_X, ielem_low, IELEM_X, ielem_high)
 
-    # place the capacitor, top plate to ielem through TopVia1, bottom plate to the rail
+    # place the capacitor, top plate on ielem
     cap = block.device("cmim", w=f"{CAP_SIZE:g}u", l=f"{CAP_SIZE:g}u")
     block.place(cap, CAP_X, CAP_Y)
     block.via(IELEM_X, STRAP_Y, "Metal3", "Metal5")
     block.box("Metal5", IELEM_X - 0.4, STRAP_Y - 0.4, IELEM_X + 0.4, STRAP_Y + 0.4)
     block.box("TopVia1", IELEM_X - 0.21, STRAP_Y - 0.21, IELEM_X + 0.21, STRAP_Y + 0.21)
     block.box("TopMetal1", IELEM_X - 1.0, STRAP_Y - 1.0, CAP_X + 2.0, STRAP_Y + 1.0)
+
+    # take the bottom plate down to the rail
     plate_x = CAP_X + 1.5
     block.box("Metal5", plate_x - 0.5, BOTTOM_RAIL - 0.3, plate_x + 0.5, CAP_Y)
     block.via(plate_x, BOTTOM_RAIL, "Metal1", "Metal5")
 
     # label the ports
     block.label("Metal1", "vssa", 12.0, BOTTOM_RAIL)
-    block.label("Metal2", "vsense", (m2.centre(0) + unit(1, 2).centre(1)) / 2, vsense_low)
+    block.label("Metal2", "vsense", (m2.centre(0) + units[1, 2].centre(1)) / 2, vsense_low)
     block.label("Metal3", "ielem", IELEM_X, (ielem_low + ielem_high) / 2)
     block.label("Metal1", "vdda", follower.centre(1), vdda_y)
     block.label("Metal2", "fg", fg_x, follower.gate.y)

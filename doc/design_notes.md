@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first circuit, with its cause and the fix that the design or its benches now carry. Every figure here comes from the schematic. Runs named here are `signoff sim signoff/hibtherm.toml BENCH --corner CORNER` unless the entry says otherwise.
+Each entry is a failure met while building the circuit, with its cause and the fix that the design or its benches now carry. The entries up to "The counter test failed" come from the first circuit on the schematic. Later entries say whether their figures come from the schematic or from the extracted core. Runs named here are `signoff sim signoff/hibtherm.toml BENCH --corner CORNER` unless the entry says otherwise.
 
 ## Trim bench stopped at an unknown subcircuit
 
@@ -20,11 +20,11 @@ ngspice prints a failed meas as a line that begins with "Error", which the pipe 
 
 ## The tt trim picks code 3
 
-The first-cut element runs in moderate inversion at L = 0.3 um, so vsense is about 125 mV at 90 C, code 3, instead of the 68 mV of the plan, and the count rises far less than in proportion to T. At tt the slope is 23.2 counts/K at code 8 and 14.1 counts/K at code 56, so the trim chooses code 3 (trim bench at tt). A ladder re-centred for code 32 would raise the 27 C count at mid codes above the 9830 limit of conversion_typical, so the ladder is left as it is until the element is redesigned in weak inversion. The rows that depend on the trim stay in signoff/pending with their figures.
+The first-cut element runs in moderate inversion at L = 0.3 um, so vsense is about 125 mV at 90 C, code 3, instead of the 68 mV of the plan, and the count rises far less than in proportion to T. At tt the slope is 23.2 counts/K at code 8 and 14.1 counts/K at code 56, so the trim chooses code 3 (trim bench at tt). A ladder re-centred for code 32 would raise the 27 C count at mid codes above the 9830 limit of conversion_typical, so the ladder was left as it was until the element was redesigned. Fixed by the new element and a ladder re-centred to 65 kOhm (see below).
 
 ## Re-centring the ladder on the first-cut element
 
-At slow_cold the trim refuses code 0, whose predicted slope is 22.3 counts/K against the 25 counts/K target, and fast_hot chooses code 17 (trim bench at each corner, R_tt of 97 kOhm). The tt insertions give N proportional to R_tap^-1.2. A ladder scaled by 0.87 (R_tt of 84.4 kOhm) would move the codes to about 4 at slow_cold, 17 at tt and 33 at fast_hot, but the sensor bench at tt then read 9856 counts at mid codes (limit 9830) and drew 15.8 uA (limit 15), because every mirror leg follows the loop current. Both rows were met before, so the ladder was restored to 97 kOhm. The trim at slow_cold stays refused until the element is redesigned.
+At slow_cold the trim refuses code 0, whose predicted slope is 22.3 counts/K against the 25 counts/K target, and fast_hot chooses code 17 (trim bench at each corner, R_tt of 97 kOhm). The tt insertions give N proportional to R_tap^-1.2. A ladder scaled by 0.87 (R_tt of 84.4 kOhm) would move the codes to about 4 at slow_cold, 17 at tt and 33 at fast_hot, but the sensor bench at tt then read 9856 counts at mid codes (limit 9830) and drew 15.8 uA (limit 15), because every mirror leg follows the loop current. Both rows were met before, so the ladder was restored to 97 kOhm. Superseded by the element redesign below.
 
 ## Start-up oscillates when en rises late at -40 C
 
@@ -32,11 +32,11 @@ With every node at 0 V, VDDA ramped and en raised 10 us later, the converter at 
 
 ## vi_startup releases pg too late
 
-The start-up sink (XMREF1 and XMREF2) was meant to carry about 0.1 uA, but measured alone with its drain at 0.6 V it carries 0.72 uA at tt, 0.51 uA at ss and 0.90 uA at ff, all at -40 C. That is above the code-63 loop current at -40 C, so the detector keeps pulling pg down: the OTA output sinks 1.42 uA at tt and 2.58 uA at fast_hot, the tap sits 3.4 mV and 19.8 mV from vsense, and the loop gain at code 63 falls to -36 dB and -42 dB (loop bench). Not fixed yet, and it is the reason the loop bench prints no phase margin at tt and fast_hot, -40 C.
+The start-up sink (XMREF1 and XMREF2) was meant to carry about 0.1 uA, but measured alone with its drain at 0.6 V it carries 0.72 uA at tt, 0.51 uA at ss and 0.90 uA at ff, all at -40 C. That is above the code-63 loop current at -40 C, so the detector keeps pulling pg down: the OTA output sinks 1.42 uA at tt and 2.58 uA at fast_hot, the tap sits 3.4 mV and 19.8 mV from vsense, and the loop gain at code 63 falls to -36 dB and -42 dB (loop bench). Fixed with four 0.15/20 um devices in series. With the new element and mirror, the OTA output at tt, -40 C sinks 4 pA at code 0 (loop bench, `code0_startup_sink_ua`).
 
 ## A second state at slow_cold, -40 C, code 0
 
-At slow_cold and -40 C the operating point at code 0 has pg at 0.06 V and 2.8 mV across the ladder leg's mirror device. An open-loop sweep of pg shows v(tap) - v(vsense) negative at every current, so no regulated state exists at this code. The cascode bias pc is taken from the element's node, which leaves the mirror devices in triode at low supply and cold. At the same corner the operating points at code 63 converge only through ngspice's transient fallback, which the sign-off notes for the loop bench. Not fixed yet.
+At slow_cold and -40 C the operating point at code 0 has pg at 0.06 V and 2.8 mV across the ladder leg's mirror device. An open-loop sweep of pg shows v(tap) - v(vsense) negative at every current, so no regulated state exists at this code. The cascode bias pc is taken from the element's node, which leaves the mirror devices in triode at low supply and cold. At the same corner the operating points at code 63 converge only through ngspice's transient fallback, which the sign-off notes for the loop bench. Fixed by the cascode bias branch below. The loop bench's open-loop sweep of pg now counts exactly one sign change of v(tap) - v(vsense) with current at slow_cold, -40 C, codes 0 and 63.
 
 ## OTA offset at fast_hot
 
@@ -49,3 +49,43 @@ At tt, 27 C and code 32 the count was 8296.3 at reltol 1e-4 and 8295.1 at 1e-5 (
 ## The counter test failed in a clone whose path has capitals
 
 In a clone under /tmp/ci.d8JD the counter's d_cosim test read done_level 0 and the second case hung, because ngspice lowercases the .model line, so the sim_args path to the vvp file named a folder that does not exist. The test now copies the vvp file beside its deck and names it by a relative path, and its ngspice run has a time-out. The sign-off's own runs were not affected, because signoff copies the vvp file into each run folder.
+
+## Element redesigned from a curvature sweep
+
+The element is a self-cascode pair built from one 3.5 x 4 um unit, six units for M1 and one for M2. A narrow, long follower (0.3/10 um) drives the gates from M1's drain, and a diode-connected unit pulls the gate node down, so the follower's bias tracks the element current at every corner. 0.5 pF of MIM on M1's drain sets the follower loop's crossover. The unit was chosen from a scratch sweep in which the element current followed the loop, 0.2 vsense/R_tap(T), at tt, ss and ff and at codes 0, 32 and 63, with a behavioural current source as the measurement. Short units (L = 0.5 um) and wide units deep in weak inversion bent vsense down by 3 to 10 C at -40 C, and the wide ones spread further at ff, where the gate node fell towards VSSA. A long unit in moderate inversion with W/L near 0.9 left +0.4, +0.5 and 0.0 C at -40 C and within 0.4 C at 110 C at tt, ss and ff, with 68 mV at 27 C. A narrower unit pushed the current gain of vsense past 0.2 at code 0 and 110 C.
+
+| Unit L/W (um), M1 units | vsense at 27 C | Line error at -40 C, tt/ss/ff | Line error at 110 C, tt/ss/ff | Worst current gain |
+|---|---|---|---|---|
+| 0.5/1, 7 | 80.4 mV | -5.34/-4.48/-6.45 C | -1.15/-0.95/-1.50 C | 0.138 |
+| 2/4, 7 | 70.5 mV | -3.42/-3.03/-4.63 C | -0.94/-0.64/-1.94 C | 0.124 |
+| 4/2, 5 | 68.0 mV | +2.91/+3.00/+2.78 C | +0.48/+0.49/+0.38 C | 0.212 |
+| 4/3.5, 6 (chosen) | 68.1 mV | +0.37/+0.52/+0.00 C | -0.05/+0.04/-0.40 C | 0.165 |
+| 4/6, 8 | 72.3 mV | -1.38/-1.09/-2.42 C | -0.60/-0.29/-1.37 C | 0.129 |
+| 8/8, 7 | 68.7 mV | +0.58/+0.83/-0.19 C | -0.20/+0.05/-0.71 C | 0.150 |
+
+A wide follower (8/2 um) in weak inversion left M1 in triode at ff and 110 C with 75 mV of drain-source voltage, so the follower runs in strong inversion near its zero-TC point. Note that the element's curvature still depends on its current, by about 3 C at -40 C between codes 0 and 63 for every unit tried. The trim sets the loop current in proportion to the timing capacitor, so a capacitor 10 % off moves the -40 C reading by about 0.5 C, which no fixed KAPPA removes.
+
+## Cascode bias from its own branch
+
+The mirror's cascode gate pc now hangs from VDDA through two diodes, a wide one in weak inversion (XMBD1) and one at the cascodes' own density (XMBD2), fed from an NMOS copy of an uncascoded 0.2 leg. Every main device then keeps about the source-gate voltage of XMBD1 across it, 0.37 V at slow_cold and -40 C and 0.19 V at fast_hot (converter_op bench). A first try with the cascodes at the first cut's 0.6/1 um left pc at 0.05 V at ss and -40 C, because those cascodes ran in strong inversion with 0.67 V of source-gate voltage, so the cascodes became 4/0.5 um. The element's leg has no cascode, because the follower lifts ielem to about 0.77 V at slow_cold.
+
+## Operating points at ss and -40 C ended in NaN
+
+With the new mirror, the converter's operating point at slow_cold failed at some codes, with every node NaN after gmin and source stepping, although the same circuit solved with the bench reference connected directly. The oscillator rests at its balanced point in an operating point, a loop of high gain through the comparator, the level buffer and the reset switch, and Newton's first steps ran away there. A 1 kOhm reference source (instead of 10 kOhm) and `.options rshunt=1e12` in the DC benches made every code solve directly. In the loop bench's open copy, whose pg is swept, the oscillator is held in reset from the bench, because its balanced point stopped the sweep with "timestep too small". Conversions start with the capacitor held at 0 V by .ic, which avoids the balanced point, and carry rshunt too.
+
+## A quadratic in the code did not predict bent counts
+
+The trim takes counts at codes 8, 32 and 56. A quadratic in the code through 1/N missed synthetic counts that bend as R_tap^1.17 by 4.5 counts at code 0, 1.6 counts at code 4 and 0.9 count at code 20, because the third derivative of R^1.17 is not small over the ladder's 0.77 to 1.31 span. The trim now takes ln N as a quadratic in ln R_tap, with R_tap in the ladder's own proportions (0.77 + 0.0086 code), which is exact for any power law and leaves only the rounding of the three counts (1.1 counts at code 1, below one count from code 4 to 59, `tests/test_trim.py`).
+
+## The ladder re-centred and KAPPA fitted
+
+With the new element the whole converter gave 15.6 counts/K at code 32 and R_tt of 97 kOhm (sweep bench at tt, three points). Since N goes about as R_tap^-1.17, R_tt became 65 kOhm. The sweep bench then gave 25.21 counts/K at code 32, 8526 counts at 27 C, and a curvature of 4.7e-6 per kelvin with a fit error of 0.04 C (`signoff sim signoff/hibtherm.toml sweep --corner tt`, schematic with the ladder, OTA and mirror drawn but simulated from their schematics). The element's own curvature cancels nearly all of the rppd's 3.4e-4 per kelvin, so KAPPA is small.
+
+## Extracted ladder made each conversion several times slower
+
+The ladder's extraction holds 1889 coupling capacitors among the tap tree's nets and select lines, and Magic lists each finger of a transistor as a device of its own (42 in the OTA against 16 in the schematic, 27 in the element with its 17 dummies). A conversion at tt, 27 C, code 32 took 37 s with the ladder's capacitors removed and had not finished after 5 min of CPU with them (scratch runs of the trim bench's conversion). `tools/reduce_netlist.py` now writes the netlists that the benches simulate: it merges parallel fingers into one device with ng fingers and the summed areas, drops dummies whose terminals are all on one net, and, for the ladder only, adds each coupling capacitor in full to both of its nets as a capacitor to VSSA. The ladder's nets move only with vsense and its select lines are static, so the grounded form holds there. The same conversion then takes 28 s (count 8404, against 8526 on the schematic).
+
+## Conversion transient above its 20 s aim
+
+One conversion at tt, 27 C, code 32 takes 28 s of CPU on the reduced extracted core, against the plan's 20 s. 26 s of 30 s went into loading the devices (ngspice rusage), and a scratch run with the tap tree replaced by a wire took 12.9 s, so the 138 devices of the tree and its select inverters take more than half. KLU (27.3 s), trtol=3 (26.2 s) and a slower enable driver (31 s) were tried on the schematic and dropped. The ladder's base in 64 segments, drawn at the unit row's pitch, costs about 6 s over one base resistor (34.9 s against 28.5 s on the schematic). The aim stays unmet, and CI's time is recorded in the README.
+
