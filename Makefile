@@ -25,7 +25,7 @@ gds:
 DRAWN := ptat_element vi_ota pmos_mirror trim_ladder
 extracted: gds
 	@mkdir -p build/reduced
-	for cell in $(DRAWN); do signoff extract signoff/hibtherm.toml $$cell || exit 1; done
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	for cell in ptat_element vi_ota pmos_mirror; do \
 		python3 tools/reduce_netlist.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
 	done

@@ -84,7 +84,6 @@ foreach code 32 0 63
   alterparam iinject = 0
   reset
   save v(vsense) v(ielem) v(xelement.gate) i(vae) i(val) i(van)
-  save @n.xelement.xm2.nsg13_lv_nmos[ise]
   set before = $curplot
   dc temp 110 -40 -1
   set sweep{$code} = $curplot
@@ -101,7 +100,6 @@ foreach code 32 0 63
     let ielem_a = i(vae)
     let iloop_a = i(val)
     let inn_a = i(van)
-    let im2_a = -@n.xelement.xm2.nsg13_lv_nmos[ise]
     let line_error = (vs - vs[80]) / ((vs[20] - vs[80]) / 60) - (t - 30)
     setplot const
     let points_read = 0
@@ -224,14 +222,13 @@ if failed eq 0
   let line_error_110_c_code63 = {$sweep63}.line_error[0]
   print line_error_m40_c_code0 line_error_110_c_code0 line_error_m40_c_code63 line_error_110_c_code63
 
-* compare M1's drain pin with M2's source terminal at -40 C (DR-5)
-  let im1 = {$sweep32}.ielem_a[150]
-  let im2 = {$sweep32}.im2_a[150]
-  let im1_m40_na = 1e9 * im1
-  let im2_m40_na = 1e9 * im2
+* compare the OTA's gate current onto vsense with the element current at -40 C (DR-5)
+* The extracted element renumbers its devices, so M2's own terminal current cannot be
+* probed here, and the pins give the leakage that reaches vsense from outside the element.
+  let ielem_m40_na = 1e9 * {$sweep32}.ielem_a[150]
   let inn_m40_pa = 1e12 * {$sweep32}.inn_a[150]
-  let balance_pct = 100 * (im1 - im2) / im1
-  print im1_m40_na im2_m40_na inn_m40_pa balance_pct
+  let inn_share_pct = 100 * abs({$sweep32}.inn_a[150]) / {$sweep32}.ielem_a[150]
+  print ielem_m40_na inn_m40_pa inn_share_pct
 
 * derive the current gain of vsense at 110 C from codes 0 and 1
   let vs0 = {$sweep0}.vs[0]

@@ -215,6 +215,13 @@ foreach code 0 63
     let k = k + 1
   end
   let sweep_points = length(difference)
+
+* A sweep that stopped early keeps only its first points, so count it only when it reached VDDA.
+  let sweep_values = "v-sweep"
+  let swept_to = sweep_values[sweep_points - 1]
+  if swept_to lt vdd - 0.005
+    let sweep_points = 0
+  end
   echo "code{$code}_sign_changes = $&sign_changes"
 
 * start from pg at VSSA with uic, compare the settled ladder current with the operating point

@@ -76,11 +76,6 @@ acounter [clk_d rst_d osc_d start_d
 acount [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d]
 + [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] bridge_out
 
-* Give every node 1 TOhm to ground, which the operating point at ss and -40 C needs
-* to converge without gmin and source stepping. It adds about 1 pA to a microampere
-* branch.
-.options rshunt=1e12
-
 .control
 save clk_pin osc_out done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 i(vdd)
 tran 1n 40u 0 10n

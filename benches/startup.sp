@@ -106,15 +106,19 @@ foreach case 0 1
       meas tran verr avg vdiff from=$&tw0 to=$&tend
       let i90 = 0.9 * iset
       * the first crossing of 90 %, and the last, after which the current stays above 90 %
-      * When en rises with VDDA the loop can reach 90 % before en is at half supply, and
-      * then never crosses 90 % again, so the time is zero.
-      meas tran iafter min i(val) from=$&ten50 to=$&tend
-      if iafter lt i90
-        meas tran tfirst when i(val)=$&i90 rise=1 td=$&ten50
-        meas tran tstay when i(val)=$&i90 rise=last td=$&ten50
-      else
-        let tfirst = ten50
+      * Both are read from the samples, because meas with rise=last and td failed on a
+      * run with one crossing. When en rises with VDDA the loop can reach 90 % before en
+      * is at half supply, and then the time is zero.
+      let after = time gt ten50
+      let below = (i(val) lt i90) * after
+      let above = (i(val) ge i90) * after
+      let tstay = vecmax(below * time)
+      if tstay lt ten50
         let tstay = ten50
+      end
+      let tfirst = vecmin(above * time + (1 - above) * 1)
+      if tfirst gt tend
+        let tfirst = tstay
       end
       meas tran iemin min i(vae) from=$&tstay to=$&tend
       meas tran iemin_first min i(vae) from=$&tfirst to=$&tend

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from hibtherm import trim  # noqa: E402
 from hibtherm.measure import (  # noqa: E402
     SimulationError,
+    TransientStall,
     count_from_edges,
     period_drift,
     read_waveform,
@@ -34,6 +35,7 @@ SKIP_EDGES = 1
 PERIODS = 20
 MAX_DRIFT = 1e-4
 MAX_STEP = "10n"
+RETRY_STEP = "9n"
 
 # First guess of the period at 27 C and code 32
 NOMINAL_PERIOD_S = 0.48e-6
@@ -90,11 +92,6 @@ Cpin osc_out 0 10f
 * small" in about one run of ten.
 .options trtol=1
 
-* Give every node 1 TOhm to ground, which the operating point at ss and -40 C needs
-* to converge without gmin and source stepping. It adds about 1 pA to a microampere
-* branch.
-.options rshunt=1e12
-
 * Start the timing capacitor empty with the reset released. The operating
 * point alone would hold the oscillator at its balanced DC point.
 .ic v(xsensor.iosc)=0
@@ -119,20 +116,17 @@ class Converter:
         self.wave = run_dir / "osc_out.txt"
         self.period_s = NOMINAL_PERIOD_S
         self.margin = FIRST_MARGIN
+        self.retries = 0
         self.cpu_s = []
         self.options = ""
 
     def count(self, code, temp_c, vdd):
         """Count in the 4096-cycle window at one code, temperature and supply."""
-        # reset restores the deck's options, so set the temperature after it
-        self.session.command(
-            f"alterparam code={code}\nalterparam vdd={vdd}\nreset\noption temp={temp_c} {self.options}"
-        )
         # Stop just past the last counted edge, and run again longer only on a miss
         guess = self.period_s * self.margin * scale(code, temp_c)
         span = SKIP_EDGES + PERIODS + 1.5
         for stop in (guess * span, 1.5 * guess * span):
-            edges = self._edges(stop, vdd)
+            edges = self._edges_once_more_on_stall(code, temp_c, vdd, stop)
             if len(edges) > SKIP_EDGES + PERIODS:
                 break
         else:
@@ -148,10 +142,33 @@ class Converter:
         self.margin = PERIOD_MARGIN
         return count_from_edges(counted[0], counted[-1], PERIODS)
 
-    def _edges(self, stop, vdd):
+    def _edges_once_more_on_stall(self, code, temp_c, vdd, stop):
+        """Edges of one transient, run once more at RETRY_STEP if it stalled.
+
+        A transient can stop on "timestep too small" at a comparator trip, at a
+        point that moves with any change to the circuit or the draw. The same
+        conversion at a 9 ns maximum step runs past it, and the period agrees
+        within 0.01 % from 0.5 to 10 ns, so the count is kept. A second stall fails.
+        """
+        for step in (MAX_STEP, RETRY_STEP):
+            # reset restores the deck's options, so set the temperature after it
+            self.session.command(
+                f"alterparam code={code}\nalterparam vdd={vdd}\nreset\noption temp={temp_c} {self.options}"
+            )
+            try:
+                return self._edges(stop, vdd, step)
+            except TransientStall:
+                if step == RETRY_STEP:
+                    raise
+                self.session.command("destroy all")
+                print(f"conversion at code {code}, {temp_c:g} C, {vdd:g} V stalled, "
+                      f"run again at a {RETRY_STEP} maximum step", flush=True)
+                self.retries += 1
+
+    def _edges(self, stop, vdd, step):
         lines = self.session.command(
             "save osc_out\n"
-            f"tran 1n {stop:.4e} 0 {MAX_STEP}\n"
+            f"tran 1n {stop:.4e} 0 {step}\n"
             "rusage trantime\n"
             f"wrdata {self.wave} v(osc_out)\n"
             "destroy all"
@@ -299,6 +316,7 @@ def main():
     print(f"slope_code = {result.slope_code}")
     print(f"offset = {result.offset}")
     print(f"conversion_cpu_s = {max(converter.cpu_s):.1f}")
+    print(f"stalled_conversions = {converter.retries}")
     print(f"residual_c = {abs(worst_error(errors.values())):.4f}")
     print(f"residual_straight_c = {abs(worst_error(straight.values())):.4f}")
     if not args.mismatch:

@@ -36,7 +36,7 @@ The plan was reviewed before design work by working concrete cases through it (h
      - Leakage into vsense does not scale with the element current, which collapsed to 0.1 nA at ss and -40 C.
      - serious
      - The element is fed from a mirror leg (R2-1), so leakage is compared with the element current (above 100 nA) instead of 0.1 nA.
-     - ``benches/element.sp`` prints ``balance_pct``, I(M1) - I(M2) at -40 C, at every corner.
+     - ``benches/element.sp`` prints ``inn_share_pct``, the OTA's gate current onto vsense against the element current at -40 C, at every corner. I(M1) - I(M2) itself was read on the schematic (-0.0007, -0.0003 and -0.0018 % at tt, slow_cold and fast_hot), because the extracted element has no named M2 to probe.
    * - DR-6
      - The Miller zero sat at the loop crossover and the margin came out at 40 to 50 degrees.
      - serious
@@ -72,7 +72,7 @@ The plan was reviewed before design work by working concrete cases through it (h
      - The first-cut element (0.6/0.3 um units) sat in moderate inversion. vsense was 97 to 109 mV at tt and 27 C instead of 68 mV and rose 26 mV from 0.1 to 1.5 uA, so the count was far from proportional to T.
      - serious
      - New element from one 3.5/4 um unit, M1 six units, with a follower on the gates, a diode pull-down and its own mirror leg at about 0.2 of the loop current. vsense is 67 mV at tt and 27 C.
-     - ``benches/element.sp`` prints vsense from -40 to 110 C, the line error, ``current_gain``, ``margin_110_mv``, ``gate_height_mv`` and ``balance_pct`` at every corner.
+     - ``benches/element.sp`` prints vsense from -40 to 110 C, the line error, ``current_gain``, ``margin_110_mv``, ``gate_height_mv`` and ``inn_share_pct`` at every corner.
    * - RV-2
      - A positive-feedback path through vsense gave 13 degrees of margin at tt, -40 C, code 63, and a second state with pg at 0.06 V at ss, -40 C, code 0.
      - serious

@@ -14,6 +14,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class TransientStall(SimulationError):
+    """A transient that stopped on "timestep too small"."""
+
+
 def parse_figures(lines, names):
     """Return {name: value} for each wanted name, from `name = number` lines.
 

@@ -2,7 +2,7 @@
 
 import subprocess
 
-from hibtherm.measure import SimulationError
+from hibtherm.measure import SimulationError, TransientStall
 
 _MARK = "hibtherm_session_mark"
 
@@ -46,7 +46,9 @@ class Session:
             lines.append(line.rstrip("\n"))
         for line in lines:
             lowered = line.lower()
-            if lowered.startswith("error") or "timestep too small" in lowered:
+            if "timestep too small" in lowered:
+                raise TransientStall(f"ngspice: {line.strip()}")
+            if lowered.startswith("error"):
                 raise SimulationError(f"ngspice: {line.strip()}")
 
             # A fallback operating point leaves latches undecided

@@ -69,15 +69,15 @@ def main():
         block.via(units.centre(strip), Y_TRACKS[net], "Metal1", "Metal2")
         tracks[net].append(units.centre(strip))
 
-    # place the element leg and the bias branch feed beside the left dummy, tops in line with the row
+    # place the bias branch feed and the long element leg beside the left dummy, tops in line with the row
     feed = Mos(block, "pmos", "1.2u", "1u", 1, -2.6, ROW_MAIN + 0.3)
-    element = Mos(block, "pmos", "1.2u", "1u", 1, -5.2, ROW_MAIN + 0.3)
+    element = Mos(block, "pmos", "4u", "4u", 1, -2.6 - GAP - active_width(1, 4.0), ROW_MAIN - 2.5)
     for device in (feed, element):
         device.up([0], RAIL)
     line(block, "Metal2", element.gate.x - 1.0, units.gate.y, units.gate.x, units.gate.y)
 
-    # take ielem out to the left edge
-    ielem_y = -1.0
+    # take ielem out to the left edge under the element
+    ielem_y = -3.2
     element.down([1], ielem_y)
     block.via(element.centre(1), ielem_y, "Metal1", "Metal2")
     line(block, "Metal2", element.gate.x - 1.0, ielem_y, element.centre(1), ielem_y)

@@ -14,7 +14,7 @@ XMBD2 pc pc bx vdda sg13_lv_pmos w=0.8u l=0.5u ng=1    ; the cascodes' density, 
 
 * element leg, 0.2 of the loop current
 * No cascode here, because the element's follower lifts its drain to about 0.8 V at ss and -40 C.
-XMME ielem pg vdda vdda sg13_lv_pmos w=1.2u l=1u ng=1
+XMME ielem pg vdda vdda sg13_lv_pmos w=4u l=4u ng=1
 
 * ladder leg
 XMML yl pg vdda vdda sg13_lv_pmos w=6u l=1u ng=1

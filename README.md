@@ -15,56 +15,77 @@ A self-cascode MOS PTAT element makes vsense. A two-stage OTA forces vsense acro
 
 ## Status
 
-This is the first circuit, in transistors on the schematic with estimated wire loads. It converts at every corner, and it meets the conversion and supply-current rows at typical. The element runs in moderate inversion, so the count rises far less than in proportion to T, and that sets most of what is still open. Every figure that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints. `doc/design_notes.md` keeps each failure found so far, and `doc/design_review.rst` the review findings with the bench or test that covers each.
+The whole sensor is built in transistors, and its core (ptat_element, vi_ota, trim_ladder and pmos_mirror) is drawn from the kit's device cells and simulated from its extracted netlists. Every figure that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints. `doc/design_notes.md` keeps each failure found so far with its cause and fix, `doc/design_review.rst` the review findings with the bench or test that covers each, and `doc/crossings.md` the run at the corner crossings.
 
 | Block | Drawn | DRC errors | LVS | Rows met |
 |---|---|---|---|---|
-| ptat_element, vi_ota, trim_ladder, pmos_mirror | no | not run, no layout | not run, no layout | conversion_typical, conversion, supply_current (whole circuit) |
-| vi_startup, comparator, osc_core, level_buffer | no | not run, no layout | not run, no layout | as above |
+| ptat_element | yes, `layout/ptat_element.py` | 0 | match | vsense_ratio (own configuration) at every corner |
+| vi_ota | yes, `layout/vi_ota.py` | 0 | match | dc_gain (own configuration) at every corner |
+| trim_ladder | yes, `layout/trim_ladder.py` | 0 | match | tap_ratio (own configuration) at every corner |
+| pmos_mirror | yes, `layout/pmos_mirror.py` | 0 | match | copy_error (own configuration) at every corner |
+| vi_startup, comparator, osc_core, level_buffer | no, simulated from the schematic with estimated wire loads | not run | not run | judged by the whole-circuit rows below |
 | hibtherm_counter (SystemVerilog) | not through the flow yet | not run | not run | conversion, through d_cosim |
+
+The drawn blocks' DRC, LVS and rows come from `signoff run signoff/CELL.toml` in CI. The layout views are in doc/layout_*.png.
 
 ## Results
 
-Every figure below comes from the schematic. The rows come from `signoff run signoff/hibtherm.toml` in CI on this revision, and the loop, startup, element and converter_op figures from `signoff sim signoff/hibtherm.toml BENCH --corner CORNER` on the same circuit.
+The whole-circuit rows below are judged on the extracted core with the other blocks on the schematic. The trim, trim_mc, sensor, loop, startup, element and converter_op figures come from `signoff run signoff/hibtherm.toml -j 6` on the working tree of revision 5466369 (34.6 min wall, 198 CPU-min), except where a later scratch or `signoff sim` run is named.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| conversion_typical, count at 27 C, mid codes | 6554 to 9830 | 8192 | not judged | not judged | sensor |
-| conversion, counter minus f × window | at most 1 count | -0.81 | 0.05 | 0.72 | sensor |
-| supply_current | below 15 uA | 13.57 uA | not judged | not judged | sensor |
-| residual after trim | 2.5 C | 2.43 C (code 3) | trim refuses code 0 | 2.39 C (code 17) | trim |
-| supply_shift at 27 C | 2.0 C | 1.95 C | no figure | 0.74 C | trim |
-| resolution | 0.1 C | 0.041 C | no figure | 0.041 C | trim |
-| residual_mismatch, 20 samples | 3.0 C | 11 samples trimmed, worst 2.25 C, and 9 refuse code 0 | not judged | not judged | trim_mc |
-| phase_margin at 27 and 110 C | 55 deg | 92.1 and 94.9 | 91.7 and 95.4 | 85.9 and 89.4 | loop |
-| phase_margin at -40 C | 55 deg | no crossover at code 63 | second state at code 0 | no crossover at code 63 | loop |
-| startup at -40 and 110 C | 20 us | oscillates, 4.16 us | 10.53 us, 7.07 us | oscillates, 2.38 us | startup |
-| count_convergence (own row) | 1 count | 0.074 | not judged | not judged | convergence |
+| conversion_typical, count at 27 C, mid codes | 6554 to 9830 | 8320 | not judged | not judged | sensor |
+| conversion, counter minus f × window | at most 1 count | -0.66 | -0.21 | -0.41 | sensor |
+| supply_current | below 15 uA | 13.38 uA | not judged | not judged | sensor |
+| residual after trim | 2.5 C | 1.64 C (code 30) | 2.32 C (code 9) | 1.37 C (code 52) | trim |
+| supply_shift at 27 C | 2.0 C | 1.88 C | 2.36 C, open | 0.96 C | trim |
+| resolution | 0.1 C | 0.040 C | 0.040 C | 0.040 C | trim |
+| residual_mismatch, 20 samples | 3.0 C | worst 0.88 C over 18 samples, codes 26 to 33 | not judged | not judged | trim_mc |
+| phase_margin at -40, 27 and 110 C | 55 deg | 101.0 to 101.7 | 106.5 to 106.8 | 95.5 to 96.9 | loop |
+| startup at -40 and 110 C | 20 us | 10.98 and 7.70 us | no figure at -40 C, open | 3.76 and 4.50 us | startup |
 
-The sensor bench also prints `reading_c`, the temperature that its count reads with trim_offset at zero (293.3 C at tt from 8192 counts, because no offset is applied before trim).
+The slow_cold trim figures come from `signoff sim signoff/hibtherm.toml trim --corner slow_cold` after the element's mirror leg became 4/4 um. Two mismatch samples stopped on a stalled transient in that run, which the conversion deck now runs once more at a 9 ns step (see `doc/design_notes.md`).
 
-The DR-1 operating-point check at code 32 (converter_op bench) gives a tap-to-vsense difference of 0.56 mV at tt, 0.21 mV at slow_cold and 1.51 mV at fast_hot, and a ladder current 0.54 %, 0.25 % and 1.26 % above vsense/R_tap. The fast_hot values miss the check's 1 mV and 1 % because of an offset in the OTA's first stage. The DR-5 current balance of the element at -40 C (element bench) is 8.7e-5 %, 3.1e-5 % and 2.5e-4 % of the element current at tt, slow_cold and fast_hot, which is the OTA's gate current onto vsense (0.75, 0.24 and 2.3 pA).
+The project's own rows hold the review's checks:
+
+| Row | Bound | Figures |
+|---|---|---|
+| count_convergence, count shift from reltol 1e-4 to 1e-5 | 1 count | 0.097 at tt |
+| operating_point and ladder_current (DR-1) at tt | 1 mV, 1 % | 0.56 mV, 0.83 % (1.5 to 2.4 mV and 1.8 to 2.9 % at fast_hot, printed) |
+| mirror_headroom, least Vsd above 4 UT + 50 mV | 0 mV | 144, 74 and 10 mV at tt, slow_cold and fast_hot |
+| one_state, sign changes of v(tap) - v(vsense) | exactly 1 | 1 at every corner and temperature |
+| uic_settling, ladder current after a uic start | 1 % | below 0.003 % |
+| follower_margin, the element's follower loop | 55 deg | 87.0 deg at tt |
+| element_current after start-up | 100 nA | at least 156 nA where the start-up settles |
+| trim_code and trim_code_mismatch | 4 to 59 | 30, 9 and 52; 26 to 33 under mismatch |
+| trim_prediction, measured minus predicted count | 1 count | at most 0.52 |
+
+KAPPA is 4.7e-6 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` (25.21 counts/K at code 32, fit error 0.04 C). The element's own curvature cancels nearly all of the rppd's, so the trimmed reading is almost a straight line.
 
 ## Run time
 
-One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 24.7 s of CPU at tt, 27 C and code 32 (convergence bench), and at most 30.5 s in the trim bench at tt and 33.3 s at fast_hot, which prints its longest as `conversion_cpu_s`. The trim bench takes about 10.5 min of CPU at each of those corners, the longest bench of the set. The 126 switches of the ladder's tap tree take about two thirds of that time. The sensor bench takes 90 s of CPU at tt for its 40 us transient with the counter.
+One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 28 s of CPU at tt, 27 C and code 32 on the reduced extracted core (scratch run of the trim bench's conversion), against the plan's 20 s. More than half of it goes to the ladder's tap tree. In `signoff run` with six jobs the trim bench printed 35 to 39 s as its longest conversion. The longest bench is trim_mc, 20 samples of 10 conversions.
 
-One whole run of `.ci/run` in a fresh clone with an empty HOME took 17 min 34 s of wall time and 110 min of CPU (6625 s user) on 8 cores, most of it in the trim and trim_mc benches. On a 2-core machine expect about 55 min.
+One whole `signoff run signoff/hibtherm.toml -j 6` on the working tree of revision 5466369 took 34.6 min of wall time and 198 min of CPU on 8 cores, with the crossings running beside it. Most of it is trim_mc (about 120 CPU-min) and trim (about 45 CPU-min). On a 2-core machine expect about 100 min.
 
 ## Set-up
 
-The machine must have the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the kit's OSDI models, Icarus Verilog and the `signoff` command. `signoff` is the project's sign-off tool and is needed for every bench. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The machine must have the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the kit's OSDI models, Icarus Verilog, KLayout, Magic, Netgen and the `signoff` command. `signoff` is the project's sign-off tool and is needed for every bench. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 Run the main job, the whole-circuit sensor bench at typical, which prints the count and the temperature that it reads:
 
     make rtl && signoff sim signoff/hibtherm.toml sensor --corner tt
 
-Run the tests (pytest, then the sign-off of every configuration in `signoff/`):
+Run the tests (the layout build and extraction, pytest, then the sign-off of every configuration in `signoff/`):
 
     make test
+
+Run the short benches at the corner crossings, outside CI (about 45 CPU-min):
+
+    make crossings
 
 CI runs `bash .ci/run`, which installs what it uses and then runs `make test`.
 
 ## Trim
 
-The tester converts at slope codes 8 and 56 at 30 and 90 C and 1.2 V, and `hibtherm-trim COUNTS.csv` (or `python3 -m hibtherm.trim COUNTS.csv`) prints the slope and offset codes. The file has the header `temp_c,code,count`. A missing count, counts that fall with temperature, a code outside 0 to 63 or a chosen code of 0 or 63 give an error, a non-zero exit and no output file.
+The tester converts at slope codes 8, 32 and 56 at 30 and 90 C and 1.2 V, and `hibtherm-trim COUNTS.csv` (or `python3 -m hibtherm.trim COUNTS.csv`) prints the slope and offset codes. The file has the header `temp_c,code,count`. A missing count, counts that fall with temperature, a code outside 0 to 63 or a chosen code of 0 or 63 give an error, a non-zero exit and no output file.

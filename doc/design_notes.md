@@ -28,7 +28,7 @@ At slow_cold the trim refuses code 0, whose predicted slope is 22.3 counts/K aga
 
 ## Start-up oscillates when en rises late at -40 C
 
-With every node at 0 V, VDDA ramped and en raised 10 us later, the converter at tt and fast_hot, -40 C never settles: vi_startup and the OTA lock into an oscillation near 29 MHz, and the ladder current swings from about 50 nA to 3 uA until the end of the 24 us run (startup bench). At slow_cold, -40 C the same oscillation lasts about 10 us before the OTA takes over, and the element current dips to 11 nA during it. When en rises, pg falls and the Miller capacitor kicks the OTA's first-stage output below VSSA, after which the start-up pull-down and the OTA fight. With en rising together with VDDA every corner starts within 0.5 us. Not fixed yet, so the startup row is pending.
+With every node at 0 V, VDDA ramped and en raised 10 us later, the converter at tt and fast_hot, -40 C never settles: vi_startup and the OTA lock into an oscillation near 29 MHz, and the ladder current swings from about 50 nA to 3 uA until the end of the 24 us run (startup bench). At slow_cold, -40 C the same oscillation lasts about 10 us before the OTA takes over, and the element current dips to 11 nA during it. When en rises, pg falls and the Miller capacitor kicks the OTA's first-stage output below VSSA, after which the start-up pull-down and the OTA fight. With en rising together with VDDA every corner starts within 0.5 us. With the new element, mirror and start-up sink, tt and fast_hot settle (see "Start-up at slow_cold, -40 C" below for the corner that still fails).
 
 ## vi_startup releases pg too late
 
@@ -71,7 +71,7 @@ The mirror's cascode gate pc now hangs from VDDA through two diodes, a wide one 
 
 ## Operating points at ss and -40 C ended in NaN
 
-With the new mirror, the converter's operating point at slow_cold failed at some codes, with every node NaN after gmin and source stepping, although the same circuit solved with the bench reference connected directly. The oscillator rests at its balanced point in an operating point, a loop of high gain through the comparator, the level buffer and the reset switch, and Newton's first steps ran away there. A 1 kOhm reference source (instead of 10 kOhm) and `.options rshunt=1e12` in the DC benches made every code solve directly. In the loop bench's open copy, whose pg is swept, the oscillator is held in reset from the bench, because its balanced point stopped the sweep with "timestep too small". Conversions start with the capacitor held at 0 V by .ic, which avoids the balanced point, and carry rshunt too.
+With the new mirror, the converter's operating point at slow_cold failed at some codes, with every node NaN after gmin and source stepping, although the same circuit solved with the bench reference connected directly. The oscillator rests at its balanced point in an operating point, a loop of high gain through the comparator, the level buffer and the reset switch, and Newton's first steps ran away there. A 1 kOhm reference source (instead of 10 kOhm) and `.options rshunt=1e12` in the DC benches made every code solve directly. In the loop bench's open copy, whose pg is swept, the oscillator is held in reset from the bench, because its balanced point stopped the sweep with "timestep too small". Conversions start with the capacitor held at 0 V by .ic, which avoids the balanced point, and carry no rshunt (see the stalls below).
 
 ## A quadratic in the code did not predict bent counts
 
@@ -88,4 +88,24 @@ The ladder's extraction holds 1889 coupling capacitors among the tap tree's nets
 ## Conversion transient above its 20 s aim
 
 One conversion at tt, 27 C, code 32 takes 28 s of CPU on the reduced extracted core, against the plan's 20 s. 26 s of 30 s went into loading the devices (ngspice rusage), and a scratch run with the tap tree replaced by a wire took 12.9 s, so the 138 devices of the tree and its select inverters take more than half. KLU (27.3 s), trtol=3 (26.2 s) and a slower enable driver (31 s) were tried on the schematic and dropped. The ladder's base in 64 segments, drawn at the unit row's pitch, costs about 6 s over one base resistor (34.9 s against 28.5 s on the schematic). The aim stays unmet, and CI's time is recorded in the README.
+
+## Mismatch conversions stalled at node vref
+
+In the first extracted trim_mc run, samples 1, 2 and 11 stopped with "timestep too small ... trouble with node vref" during a conversion at -40 C (code 31 or 32, 1.2 V), each at a fixed point of its transient. A 10 pF reference capacitor (instead of 2 pF) cleared sample 1 but not sample 2, and a 1 kOhm source, maxord=2 and a 9 ns step did not clear sample 11. The same sample 11 conversion ran through once rshunt was taken out of the conversion deck, which had been added there only for the operating point. The conversion deck now carries no rshunt, keeps the 10 pF, and runs a stalled transient once more at a 9 ns maximum step, which `stalled_conversions` counts. A second stall fails the bench.
+
+## Supply shift at slow_cold
+
+The trim bench at slow_cold read 2.84 C between 1.08 and 1.32 V at 27 C (1.88 C at tt and 0.96 C at fast_hot), against the 2.0 C limit of supply_shift. At code 32 and 27 C the count rose 0.77 % over the supply range (scratch conversions with the slow_cold models). The converter operating-point bench at slow_cold, -40 C split the loop current's share: the element current rose 3.1 %, which lifted vsense 0.27 % through its current gain, and the OTA's offset moved 0.125 mV (0.22 % of vsense) because pg follows VDDA and the OTA's gain is about 66 dB. The rest, about 0.25 %, is the oscillator's. Attempt 1: the element's mirror leg went from 1.2/1 um to 4/4 um, which halved the element current's change (1.5 %) and cut the count's rise to 0.60 % (scratch conversions, mirror schematic, rest of the core extracted).
+
+## Start-up at slow_cold, -40 C
+
+With en raised 10 us after VDDA, the converter at slow_cold and -40 C locks into the same oscillation between vi_startup and the OTA that the first cut showed at tt: the ladder current swings by 415 % of its mean until the end of the 35 us run, with the tap 5.6 mV off vsense (startup bench, extracted core). With en rising together with VDDA it starts in 0.1 us. At tt and -40 C case A rings for 11 us before it settles, so the cause is the same loop. The startup bench also stopped measuring at slow_cold and 110 C, where ngspice's meas with rise=last and td failed on a run with a single crossing, so the crossings are now read from the samples. Three attempts at the oscillation were scratch runs of the startup bench at slow_cold, -40 C, none kept:
+
+| Attempt | Case A at slow_cold, -40 C |
+|---|---|
+| 150 fF of MIM on the detector node d | settles, but only 19.8 us after en, and the element current reverses to -623 nA while it rings |
+| 600 fF on d | still ringing at 24 us (20 % ripple) |
+| 150 fF on d and on its inverted node db | oscillates (1544 % ripple) |
+
+A slower detector only stretches the ring, so the fix needs a change to how the start-up hands pg to the OTA (a detector with hysteresis, or a pull-down that releases once and stays released until en falls). The startup and element_current rows stay open at slow_cold, -40 C.
 
