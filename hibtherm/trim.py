@@ -84,11 +84,11 @@ def curvature(tc1=RPPD_TC1, tc2=RPPD_TC2, dead_time_fraction=0.0, centre_c=None)
 
 
 # Curvature constant of the whole converter
-# Fitted to conversions at code 32 from -40 to 110 C at tt and 1.2 V by
-# `signoff sim signoff/hibtherm.toml sweep --corner tt` (kappa_per_k, fit error
-# 0.04 C). The element's own curvature cancels nearly all of the rppd's
-# 3.4e-4 per kelvin that curvature() gives, so the constant is small.
-KAPPA = 4.66e-6
+# Fitted to conversions at code 32 from -40 to 110 C at tt and 1.2 V on the extracted
+# core by `signoff sim signoff/hibtherm.toml sweep --corner tt` (kappa_per_k, fit error
+# 0.07 C). It is half the rppd's 3.4e-4 per kelvin that curvature() gives, because the
+# element's own curvature cancels part of it.
+KAPPA = 1.78e-4
 
 
 def linear_reading_c(d):

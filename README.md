@@ -60,7 +60,7 @@ The project's own rows hold the review's checks:
 | trim_code and trim_code_mismatch | 4 to 59 | 30, 9 and 52; 26 to 33 under mismatch |
 | trim_prediction, measured minus predicted count | 1 count | at most 0.52 |
 
-KAPPA is 4.7e-6 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` (25.21 counts/K at code 32, fit error 0.04 C). The element's own curvature cancels nearly all of the rppd's, so the trimmed reading is almost a straight line.
+KAPPA is 1.78e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` on the extracted core (23.06 counts/K at code 32, fit error 0.07 C). The element's own curvature cancels about half of the rppd's 3.4e-4 per kelvin.
 
 ## Run time
 

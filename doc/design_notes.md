@@ -79,7 +79,7 @@ The trim takes counts at codes 8, 32 and 56. A quadratic in the code through 1/N
 
 ## The ladder re-centred and KAPPA fitted
 
-With the new element the whole converter gave 15.6 counts/K at code 32 and R_tt of 97 kOhm (sweep bench at tt, three points). Since N goes about as R_tap^-1.17, R_tt became 65 kOhm. The sweep bench then gave 25.21 counts/K at code 32, 8526 counts at 27 C, and a curvature of 4.7e-6 per kelvin with a fit error of 0.04 C (`signoff sim signoff/hibtherm.toml sweep --corner tt`, schematic with the ladder, OTA and mirror drawn but simulated from their schematics). The element's own curvature cancels nearly all of the rppd's 3.4e-4 per kelvin, so KAPPA is small.
+With the new element the whole converter gave 15.6 counts/K at code 32 and R_tt of 97 kOhm (sweep bench at tt, three points). Since N goes about as R_tap^-1.17, R_tt became 65 kOhm. The sweep bench then gave 25.21 counts/K at code 32, 8526 counts at 27 C, and a curvature of 4.7e-6 per kelvin with a fit error of 0.04 C (`signoff sim signoff/hibtherm.toml sweep --corner tt`, schematic with the ladder, OTA and mirror drawn but simulated from their schematics). The element's own curvature cancels nearly all of the rppd's 3.4e-4 per kelvin, so KAPPA is small. That constant did not survive the element leg's change to 4/4 um (below): with it the element runs at 0.21 instead of 0.23 of the loop current, and the trim bench at tt read -1.56 C at -40 C and 1.2 V with the old KAPPA (2.36 C residual over the supplies, CI run of revision e067fd8). The same sweep on the final extracted core gives 23.06 counts/K at code 32, 8340 counts at 30 C and 1.78e-4 per kelvin with a fit error of 0.07 C, which is the KAPPA now in `hibtherm/trim.py`.
 
 ## Extracted ladder made each conversion several times slower
 
