@@ -18,13 +18,6 @@ class NetlistError(ValueError):
     pass
 
 
-def farads(text, line_number):
-    match = _VALUE.match(text)
-    if not match or match.group(2).lower() not in _SUFFIX:
-        raise NetlistError(f"line {line_number}: capacitance {text!r} is not a number")
-    return float(match.group(1)) * _SUFFIX[match.group(2).lower()]
-
-
 def shorted(fields):
     """True for a transistor or resistor whose every terminal is on one net."""
     name = fields[0]
@@ -38,7 +31,7 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
-def _number(text, line_number):
+def parse_value(text, line_number):
     match = _VALUE.match(text)
     if not match or match.group(2).lower() not in _SUFFIX:
         raise NetlistError(f"line {line_number}: {text!r} is not a number")
@@ -70,8 +63,8 @@ def merge_fingers(devices):
         for name in SUMMED:
             source_name = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(name, name) if flipped else name
             if source_name in parameters:
-                group["values"][name] += _number(parameters[source_name], number)
-        group["fingers"] += int(_number(parameters.get("ng", "1"), number))
+                group["values"][name] += parse_value(parameters[source_name], number)
+        group["fingers"] += int(parse_value(parameters.get("ng", "1"), number))
     lines = []
     for key in order:
         group = groups[key]
@@ -126,7 +119,7 @@ def reduce_netlist(lines, grounded=True):
         if inside and fields and fields[0][0] in "Cc" and grounded:
             if len(fields) < 4:
                 raise NetlistError(f"line {number}: capacitor {line.strip()!r} has no value")
-            first, second, value = fields[1], fields[2], farads(fields[3], number)
+            first, second, value = fields[1], fields[2], parse_value(fields[3], number)
             for net, other in ((first, second), (second, first)):
                 if net != GROUND and net != other:
                     totals[net] += value

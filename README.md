@@ -30,43 +30,43 @@ The drawn blocks' DRC, LVS and rows come from `signoff run signoff/CELL.toml` in
 
 ## Results
 
-The whole-circuit rows below are judged on the extracted core with the other blocks on the schematic. The trim, trim_mc, sensor, loop, startup, element and converter_op figures come from `signoff run signoff/hibtherm.toml -j 6` on the working tree of revision 5466369 (34.6 min wall, 198 CPU-min), except where a later scratch or `signoff sim` run is named.
+The whole-circuit rows are judged on the extracted core (ptat_element, vi_ota, trim_ladder and pmos_mirror) with the other blocks on the schematic, which the sign-off's table calls "on the schematic" for that reason. The figures come from CI's `signoff run signoff/hibtherm.toml` in a fresh clone (`.ci/run`), the trim rows from the run of revision 47dafdb and the others from the run of revision e067fd8, whose circuits are the same.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| conversion_typical, count at 27 C, mid codes | 6554 to 9830 | 8320 | not judged | not judged | sensor |
-| conversion, counter minus f × window | at most 1 count | -0.66 | -0.21 | -0.41 | sensor |
-| supply_current | below 15 uA | 13.38 uA | not judged | not judged | sensor |
-| residual after trim | 2.5 C | 1.64 C (code 30) | 2.32 C (code 9) | 1.37 C (code 52) | trim |
-| supply_shift at 27 C | 2.0 C | 1.88 C | 2.36 C, open | 0.96 C | trim |
+| conversion_typical, count at 27 C, mid codes | 6554 to 9830 | 8192 | not judged | not judged | sensor |
+| conversion, counter minus f × window | at most 1 count | -0.61 | -0.05 | -0.91 | sensor |
+| supply_current | below 15 uA | 13.12 uA | not judged | not judged | sensor |
+| residual after trim | 2.5 C | 0.94 C (code 24) | 1.43 C (code 9) | 1.10 C (code 44) | trim |
+| supply_shift at 27 C | 2.0 C | 1.46 C | 2.33 C, open | 0.59 C | trim |
 | resolution | 0.1 C | 0.040 C | 0.040 C | 0.040 C | trim |
-| residual_mismatch, 20 samples | 3.0 C | worst 0.88 C over 18 samples, codes 26 to 33 | not judged | not judged | trim_mc |
-| phase_margin at -40, 27 and 110 C | 55 deg | 101.0 to 101.7 | 106.5 to 106.8 | 95.5 to 96.9 | loop |
-| startup at -40 and 110 C | 20 us | 10.98 and 7.70 us | no figure at -40 C, open | 3.76 and 4.50 us | startup |
-
-The slow_cold trim figures come from `signoff sim signoff/hibtherm.toml trim --corner slow_cold` after the element's mirror leg became 4/4 um. Two mismatch samples stopped on a stalled transient in that run, which the conversion deck now runs once more at a 9 ns step (see `doc/design_notes.md`).
+| residual_mismatch, 20 samples | 3.0 C | 0.15 to 0.93 C, codes 20 to 28 | not judged | not judged | trim_mc |
+| phase_margin at -40, 27 and 110 C | 55 deg | 100.4 to 101.6 | 106.3 at 27 and 110 C; no figure at -40 C in the e067fd8 run (time-out, see `doc/design_notes.md`) | 95.1 to 97.0 | loop |
+| startup at -40 and 110 C | 20 us | 8.17 and 7.78 us | no figure at -40 C, open; 14.4 us at 110 C | 3.31 and 4.66 us | startup |
 
 The project's own rows hold the review's checks:
 
 | Row | Bound | Figures |
 |---|---|---|
-| count_convergence, count shift from reltol 1e-4 to 1e-5 | 1 count | 0.097 at tt |
-| operating_point and ladder_current (DR-1) at tt | 1 mV, 1 % | 0.56 mV, 0.83 % (1.5 to 2.4 mV and 1.8 to 2.9 % at fast_hot, printed) |
-| mirror_headroom, least Vsd above 4 UT + 50 mV | 0 mV | 144, 74 and 10 mV at tt, slow_cold and fast_hot |
-| one_state, sign changes of v(tap) - v(vsense) | exactly 1 | 1 at every corner and temperature |
-| uic_settling, ladder current after a uic start | 1 % | below 0.003 % |
-| follower_margin, the element's follower loop | 55 deg | 87.0 deg at tt |
-| element_current after start-up | 100 nA | at least 156 nA where the start-up settles |
-| trim_code and trim_code_mismatch | 4 to 59 | 30, 9 and 52; 26 to 33 under mismatch |
-| trim_prediction, measured minus predicted count | 1 count | at most 0.52 |
+| count_convergence, count shift from reltol 1e-4 to 1e-5 | 1 count | 0.09 at tt |
+| operating_point and ladder_current (DR-1) at tt | 1 mV, 1 % | 0.57 mV, 0.84 % (1.75 mV and 2.19 % at fast_hot, printed) |
+| mirror_headroom, least Vsd above 4 UT + 50 mV | 0 mV | 143, 68 and 16 mV at tt, slow_cold and fast_hot |
+| one_state, sign changes of v(tap) - v(vsense) | exactly 1 | 1 wherever the loop bench ran |
+| uic_settling, ladder current after a uic start | 1 % | below 0.001 % |
+| follower_margin, the element's follower loop | 55 deg | 87.0, 88.3 and 85.8 deg |
+| element_current after start-up | 100 nA | at least 144 nA where the start-up settles |
+| trim_code and trim_code_mismatch | 4 to 59 | 24, 9 and 44; 20 to 28 under mismatch |
+| trim_prediction, measured minus predicted count | 1 count | at most 0.44 |
+
+The element bench reads vsense at 27 C as 68.3, 69.5 and 66.8 mV and its current gain at code 0 and 110 C as 0.162, 0.154 and 0.171 at tt, slow_cold and fast_hot. The OTA's gate current onto vsense is below 0.001 % of the element current at -40 C.
 
 KAPPA is 1.78e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` on the extracted core (23.06 counts/K at code 32, fit error 0.07 C). The element's own curvature cancels about half of the rppd's 3.4e-4 per kelvin.
 
 ## Run time
 
-One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 28 s of CPU at tt, 27 C and code 32 on the reduced extracted core (scratch run of the trim bench's conversion), against the plan's 20 s. More than half of it goes to the ladder's tap tree. In `signoff run` with six jobs the trim bench printed 35 to 39 s as its longest conversion. The longest bench is trim_mc, 20 samples of 10 conversions.
+One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 28 s of CPU at tt, 27 C and code 32 on the reduced extracted core (scratch run of the trim bench's conversion), against the plan's 20 s. More than half of it goes to the ladder's tap tree. In CI, with eight jobs, the trim bench printed 29 to 34 s as its longest conversion at each corner (revision 47dafdb). The loop bench at slow_cold and -40 C is the longest single run, because every point of its open-loop sweep needs ngspice's transient fallback there.
 
-One whole `signoff run signoff/hibtherm.toml -j 6` on the working tree of revision 5466369 took 34.6 min of wall time and 198 min of CPU on 8 cores, with the crossings running beside it. Most of it is trim_mc (about 120 CPU-min) and trim (about 45 CPU-min). On a 2-core machine expect about 100 min.
+The CI run of revision e067fd8 in a fresh clone with an empty HOME took 48.0 min of wall time and 235 min of CPU (user) on 8 cores, with other runs beside it for part of the time, and failed on the loop bench's time-out at slow_cold, which revision 47dafdb mends with a coarser sweep. Most of the CPU is trim_mc (about 120 min) and trim (about 45 min). That is above the 150 CPU-min budget, so on a 2-core machine CI takes close to 2 hours.
 
 ## Set-up
 

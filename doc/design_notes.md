@@ -109,3 +109,7 @@ With en raised 10 us after VDDA, the converter at slow_cold and -40 C locks into
 
 A slower detector only stretches the ring, so the fix needs a change to how the start-up hands pg to the OTA (a detector with hysteresis, or a pull-down that releases once and stays released until en falls). The startup and element_current rows stay open at slow_cold, -40 C.
 
+## Loop bench past its time-out at slow_cold, -40 C
+
+In the CI run of revision e067fd8 the loop bench at slow_cold and -40 C had not finished after the sign-off's 30 min, so phase_margin, one_state and uic_settling had no figure there. Every point of the open-loop pg sweep needed gmin stepping, source stepping and then the transient fallback, because the closed copy's oscillator sits at its balanced point in each dc solution. The sweep now steps pg by 20 mV instead of 4 mV. A single sign change needs no finer grid, and the sweep still counts only when it reaches VDDA.
+
