@@ -30,7 +30,7 @@ The drawn blocks' DRC, LVS and rows come from `signoff run signoff/CELL.toml` in
 
 ## Results
 
-The whole-circuit rows are judged on the extracted core (ptat_element, vi_ota, trim_ladder and pmos_mirror) with the other blocks on the schematic, which the sign-off's table calls "on the schematic" for that reason. The figures come from CI's `signoff run signoff/hibtherm.toml` in a fresh clone (`.ci/run`), the trim rows from the run of revision 47dafdb and the others from the run of revision e067fd8, whose circuits are the same.
+The whole-circuit rows are judged on the extracted core (ptat_element, vi_ota, trim_ladder and pmos_mirror) with the other blocks on the schematic, which the sign-off's table calls "on the schematic" for that reason. The figures come from CI's `signoff run signoff/hibtherm.toml` in a fresh clone (`.ci/run`), the trim rows and the slow_cold loop figure from the run of revision 47dafdb and the others from the run of revision e067fd8, whose circuits are the same.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The whole-circuit rows are judged on the extracted core (ptat_element, vi_ota, t
 | supply_shift at 27 C | 2.0 C | 1.46 C | 2.33 C, open | 0.59 C | trim |
 | resolution | 0.1 C | 0.040 C | 0.040 C | 0.040 C | trim |
 | residual_mismatch, 20 samples | 3.0 C | 0.15 to 0.93 C, codes 20 to 28 | not judged | not judged | trim_mc |
-| phase_margin at -40, 27 and 110 C | 55 deg | 100.4 to 101.6 | 106.3 at 27 and 110 C; no figure at -40 C in the e067fd8 run (time-out, see `doc/design_notes.md`) | 95.1 to 97.0 | loop |
+| phase_margin at -40, 27 and 110 C | 55 deg | 100.4 to 101.6 | 105.9 to 106.3 | 95.1 to 97.0 | loop |
 | startup at -40 and 110 C | 20 us | 8.17 and 7.78 us | no figure at -40 C, open; 14.4 us at 110 C | 3.31 and 4.66 us | startup |
 
 The project's own rows hold the review's checks:
@@ -66,7 +66,7 @@ KAPPA is 1.78e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --cor
 
 One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 28 s of CPU at tt, 27 C and code 32 on the reduced extracted core (scratch run of the trim bench's conversion), against the plan's 20 s. More than half of it goes to the ladder's tap tree. In CI, with eight jobs, the trim bench printed 29 to 34 s as its longest conversion at each corner (revision 47dafdb). The loop bench at slow_cold and -40 C is the longest single run, because every point of its open-loop sweep needs ngspice's transient fallback there.
 
-The CI run of revision e067fd8 in a fresh clone with an empty HOME took 48.0 min of wall time and 235 min of CPU (user) on 8 cores, with other runs beside it for part of the time, and failed on the loop bench's time-out at slow_cold, which revision 47dafdb mends with a coarser sweep. Most of the CPU is trim_mc (about 120 min) and trim (about 45 min). That is above the 150 CPU-min budget, so on a 2-core machine CI takes close to 2 hours.
+`.ci/run` on revision 47dafdb in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm and SIGNOFF PASS for the four drawn blocks, in 28 min 17 s of wall time and 194 min of CPU (user) on 8 cores. Most of the CPU is trim_mc (about 120 min) and trim (about 45 min). That is above the 150 CPU-min budget, so on a 2-core machine expect about 100 min.
 
 ## Set-up
 
