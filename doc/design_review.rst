@@ -77,7 +77,7 @@ The plan was reviewed before design work by working concrete cases through it (h
      - A positive-feedback path through vsense gave 13 degrees of margin at tt, -40 C, code 63, and a second state with pg at 0.06 V at ss, -40 C, code 0.
      - serious
      - vsense's current gain is held near 0.15, and the cascode bias comes from its own branch (CR-1).
-     - ``benches/loop.sp`` at -40, 27 and 110 C, codes 0 and 63, rows ``phase_margin``, ``one_state`` and ``uic_settling``.
+     - ``benches/loop.sp`` at -40, 27 and 110 C, codes 0 and 63, rows ``phase_margin`` and ``one_state``, and ``benches/uic.sp``, row ``uic_settling``.
    * - RV-3
      - The ladder was centred for the 100 mV element, so the tt trim picked code 3.
      - serious
@@ -131,7 +131,7 @@ The plan was reviewed before design work by working concrete cases through it (h
    * - CR-4
      - Seeded operating points cannot show a second state, and the conversion's operating point holds the oscillator at its balanced point.
      - serious
-     - Open-loop pg sweep and a uic transient in the loop bench. Conversions set .ic on the capacitor and fail when the operating point needed the transient fallback.
+     - Open-loop pg sweep in the loop bench and a uic transient in the uic bench. Conversions set .ic on the capacitor and fail when the operating point needed the transient fallback.
      - Rows ``one_state`` and ``uic_settling``. ``hibtherm/session.py`` raises on "transient op started".
    * - CR-5
      - The follower loop with equal bias had about 6 degrees of margin.

@@ -1,17 +1,20 @@
 * Level-restoring buffer with reset stretch
 
-.subckt level_buffer vdda vssa in out outb
+.subckt level_buffer vdda vssa in out outb bias
 
 * input inverter
-XMN1 inb in vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1  ; threshold near 0.45 V, the comparator peaks well below VDDA
-XMP1 inb in vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMN1 inb in vssa vssa sg13_lv_nmos w=1.5u l=0.13u ng=1 ; threshold near 0.45 V, the comparator peaks well below VDDA
+XMP1 inb in vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1   ; fast release edge, its delay falls with VDDA
 
 * stretch delay
-XMN2 d1 inb vssa vssa sg13_lv_nmos w=0.15u l=2u ng=1   ; weak pull-down holds the reset about 2 ns after the comparator falls
-XMP2 d1 inb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1  ; fast, must finish within the comparator high time
-XCD  d1 vssa cap_cmim w=3.5u l=3.5u                      ; 19 fF with XMN2 sets the stretch
-XMN3 inbd d1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP3 inbd d1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+* The stretch node is discharged by a copy of the comparator bias, so the stretch scales
+* with the charging time, and it rises with VDDA to offset the gate delays that fall.
+XMN2 d1 inb ds vssa sg13_lv_nmos w=0.3u l=0.13u ng=1  ; switch for the sink
+XMNS ds bias vssa vssa sg13_lv_nmos w=1u l=1u ng=1    ; one third of the comparator's 3 uA diode
+XMP2 d1 inb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ; fast, must finish within the comparator high time
+XCD  d1 vssa cap_cmim w=1.5u l=1.5u                     ; 3.5 fF, with the gates about 7 ns of reset at ss and 27 C
+XMN3 inbd d1 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP3 inbd d1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * reset NAND
 XMN4 outb inb  n4   vssa sg13_lv_nmos w=1u l=0.13u ng=1
@@ -29,5 +32,6 @@ Cw2 d1   vssa 1f
 Cw3 inbd vssa 1f
 Cw4 outb vssa 2f
 Cw5 out  vssa 2f
+Cw6 ds   vssa 1f
 
 .ends level_buffer

@@ -60,7 +60,7 @@ The project's own rows hold the review's checks:
 
 The element bench reads vsense at 27 C as 68.3, 69.5 and 66.8 mV and its current gain at code 0 and 110 C as 0.162, 0.154 and 0.171 at tt, slow_cold and fast_hot. The OTA's gate current onto vsense is below 0.001 % of the element current at -40 C.
 
-KAPPA is 1.78e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` on the extracted core (23.06 counts/K at code 32, fit error 0.07 C). The element's own curvature cancels about half of the rppd's 3.4e-4 per kelvin.
+KAPPA is 1.61e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` on the extracted core with the current level buffer (23.09 counts/K at code 32, fit error 0.066 C). The element's own curvature cancels about half of the rppd's 3.4e-4 per kelvin.
 
 ## Run time
 

@@ -97,6 +97,10 @@ In the first extracted trim_mc run, samples 1, 2 and 11 stopped with "timestep t
 
 The trim bench at slow_cold read 2.84 C between 1.08 and 1.32 V at 27 C (1.88 C at tt and 0.96 C at fast_hot), against the 2.0 C limit of supply_shift. At code 32 and 27 C the count rose 0.77 % over the supply range (scratch conversions with the slow_cold models). The converter operating-point bench at slow_cold, -40 C split the loop current's share: the element current rose 3.1 %, which lifted vsense 0.27 % through its current gain, and the OTA's offset moved 0.125 mV (0.22 % of vsense) because pg follows VDDA and the OTA's gain is about 66 dB. The rest, about 0.25 %, is the oscillator's. Attempt 1: the element's mirror leg went from 1.2/1 um to 4/4 um, which halved the element current's change (1.5 %) and cut the count's rise to 0.60 % (scratch conversions, mirror schematic, rest of the core extracted).
 
+Attempt 1 left 2.33 C at slow_cold in CI (revision 47dafdb). The oscillator alone, fed 0.9 uA from an ideal source at ss and 27 C, ran 0.25 % faster at 1.32 V than at 1.08 V. Timing each part of the period showed that nearly all of it was the reset, which shrank from 5.8 to 4.2 ns: the stretch node was discharged by a 0.15/2 um NMOS whose gate sat at VDDA, and the comparator's fall, the input inverter and the reset NAND all get faster with supply. Cascoding or lengthening the OTA's devices was tried in scratch operating points first. A 4 um second stage and 4 um loads cut the offset's move from 184 to 140 uV, which was too little for a drawn block's layout change.
+
+Attempt 2 changed the level buffer. The stretch node is now discharged through a switch by a 1/1 um copy of the comparator's bias (about 1 uA from icmp) into 3.5 fF of MIM, and the input inverter is wider (1.5 and 1 um). The stretch then scales with the charging time, as the comparator's delay does, and it grows with VDDA, which offsets the gate delays that shrink. The oscillator's period moved -0.02 % at ss and 27 C, +0.15 % at tt and +0.30 % at ff and 110 C over the supply range, and the reset became 7.5 ns at ss and 6.3 ns at tt (scratch oscillator runs). Over the whole extracted core at slow_cold, code 9 and 27 C, the count's rise fell from 0.67 % to 0.44 % (scratch conversions). The trim bench then gave 1.50 C of supply shift at slow_cold (`signoff sim signoff/hibtherm.toml trim --corner slow_cold`), so the row is met. Because the dead time changed, the sweep bench was run again at tt: 23.09 counts/K at code 32 and KAPPA 1.61e-4 per kelvin with a fit error of 0.066 C.
+
 ## Start-up at slow_cold, -40 C
 
 With en raised 10 us after VDDA, the converter at slow_cold and -40 C locks into the same oscillation between vi_startup and the OTA that the first cut showed at tt: the ladder current swings by 415 % of its mean until the end of the 35 us run, with the tap 5.6 mV off vsense (startup bench, extracted core). With en rising together with VDDA it starts in 0.1 us. At tt and -40 C case A rings for 11 us before it settles, so the cause is the same loop. The startup bench also stopped measuring at slow_cold and 110 C, where ngspice's meas with rise=last and td failed on a run with a single crossing, so the crossings are now read from the samples. Three attempts at the oscillation were scratch runs of the startup bench at slow_cold, -40 C, none kept:
@@ -107,9 +111,17 @@ With en raised 10 us after VDDA, the converter at slow_cold and -40 C locks into
 | 600 fF on d | still ringing at 24 us (20 % ripple) |
 | 150 fF on d and on its inverted node db | oscillates (1544 % ripple) |
 
-A slower detector only stretches the ring, so the fix needs a change to how the start-up hands pg to the OTA (a detector with hysteresis, or a pull-down that releases once and stays released until en falls). The startup and element_current rows stay open at slow_cold, -40 C.
+A slower detector only stretches the ring, so the fix needs a change to how the start-up hands pg to the OTA (a detector with hysteresis, or a pull-down that releases once and stays released until en falls). These three attempts left the startup and element_current rows open at slow_cold, -40 C.
+
+Fixed by a start-up that releases once (spice/vi_startup.sp). While en is high and the hold lasts, a pull-down of two 0.3/2 um devices sets the loop at 3 to 6 uA, a diode-connected mirror unit damps pg, and a 10 kOhm rppd load on the ladder top keeps the tap below vsense, so that the OTA's output stage is on and regulating when the hold ends and the loop slews down to its operating point instead of overshooting to zero current. A 0.3/10 um copy of the mirror current charges 0.2 pF until an inverter trips, 0.6 to 3.6 us after en, and since nothing discharges that node while en is high the release cannot undo itself; en low clears it. A keeper on the timer node and a longer inverter chain were tried first and made the converter's operating point fail to solve at ss, -40 C. With the new start-up on the extracted core: slow_cold 0.128 us at -40 C and 0.054 us at 110 C with at least 142.6 nA of element current (`signoff sim signoff/hibtherm.toml startup --corner slow_cold`, run on revision a81a1c2 with the changes of this note applied); tt 0.035 us at 110 C and at least 150.2 nA; fast_hot 0.023 us and at least 154.0 nA (scratch runs of the same bench). The converter's operating point at slow_cold kept a tap error of 0.224 mV. The planted fault tests/faults/startup_sink_short.patch gates the pull-down's upper device by en, so it never releases; on a patched copy the converter_op bench at tt read a tap error of 381.7 mV against 1 mV.
 
 ## Loop bench past its time-out at slow_cold, -40 C
 
 In the CI run of revision e067fd8 the loop bench at slow_cold and -40 C had not finished after the sign-off's 30 min, so phase_margin, one_state and uic_settling had no figure there. Every point of the open-loop pg sweep needed gmin stepping, source stepping and then the transient fallback, because the closed copy's oscillator sits at its balanced point in each dc solution. The sweep now steps pg by 20 mV instead of 4 mV. A single sign change needs no finer grid, and the sweep still counts only when it reaches VDDA.
 
+
+## Loop bench split for CPU
+
+The uic transient in the loop bench simulated the open copy of the converter too, because the deck holds both. That transient took 104 s of the bench's 124 s per code at tt and 27 C, and 48 s once the open copy was left out (scratch runs). At slow_cold and -40 C the ladder current was within 0.02 % of its operating point 6 us after the uic start at either code. The transient is now a bench of its own (benches/uic.sp) with only the closed converter, 10 us long and averaged over its last 3 us. It took 18 to 30 s per code at slow_cold (`signoff sim signoff/hibtherm.toml uic --corner slow_cold`), with uic_error_pct of at most 0.008 %.
+
+The new level buffer then broke the loop bench at slow_cold and -40 C. Its operating point failed with every node NaN, and with the copy opened at pg held at VSSA instead, the sweep at code 63 had not finished after 15 min of CPU. Both stemmed from the closed copy's oscillator resting at its balanced dc point, which each sweep point solved again. The closed copy's oscillator is now held in reset from the bench, as the open copy's already was. That is close to the state the running oscillator spends nearly all of each period in (an empty capacitor ramping), and the margin did not move (105.93 deg at code 0). The loop bench then took 2 CPU-min for all three temperatures at slow_cold (`signoff sim signoff/hibtherm.toml loop --corner slow_cold`), where its -40 C run alone had taken 12 min of wall time in CI.
