@@ -310,6 +310,7 @@ def main():
     for (temp_c, vdd), count in counts.items():
         if temp_c == SHIFT_TEMP_C:
             continue
+        print(f"count_{label(temp_c, vdd)} = {count:.2f}")
         errors[temp_c, vdd] = trimmed_reading(count, result.offset) - temp_c
         straight[temp_c, vdd] = trimmed_reading(count, result.offset, curved=False) - temp_c
         print(f"error_{label(temp_c, vdd)} = {errors[temp_c, vdd]:.4f}")
