@@ -95,6 +95,11 @@ Cpin osc_out 0 10f
 * Start the timing capacitor empty with the reset released. The operating
 * point alone would hold the oscillator at its balanced DC point.
 .ic v(xsensor.iosc)=0
+
+* Start with the start-up released, as it is once en has been high for 4 us.
+* Without it one mismatch sample's operating point at -40 C failed every
+* stepping method and needed the transient fallback.
+.ic v(xsensor.xstartup.d)={{vdd}}
 .end
 """
 

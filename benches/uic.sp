@@ -4,8 +4,10 @@ hibtherm converter settling from pg at VSSA, slope codes 0 and 63
 * supply, enable and reference
 Vdd vdda 0 {vdd}
 Ven en_src 0 {vdd}
+* With 20 fF on en the uic run at slow_cold, -40 C and code 0 stopped at 7.7 us on
+* "timestep too small" at node en.
 Ren en_src en 1k
-Cen en 0 20f
+Cen en 0 100f
 Vref vref_src 0 0.5
 Rref vref_src vref 1k
 Cref vref 0 10p
@@ -86,6 +88,13 @@ foreach code 0 63
     set failed = 1
   end
   rusage trantime
+
+* fail a run that stopped short of its end
+  let tend = time[length(time) - 1]
+  if tend lt 9.999e-6
+    set failed = 1
+    echo "code $code: the transient stopped at $&tend s"
+  end
   meas tran iuic avg i(vladder) from=7u to=10u
   let iloop_op = {$opplot}.iloop_ua
   let uic_error_pct = 100 * (1e6 * iuic / iloop_op - 1)

@@ -125,3 +125,11 @@ In the CI run of revision e067fd8 the loop bench at slow_cold and -40 C had not 
 The uic transient in the loop bench simulated the open copy of the converter too, because the deck holds both. That transient took 104 s of the bench's 124 s per code at tt and 27 C, and 48 s once the open copy was left out (scratch runs). At slow_cold and -40 C the ladder current was within 0.02 % of its operating point 6 us after the uic start at either code. The transient is now a bench of its own (benches/uic.sp) with only the closed converter, 10 us long and averaged over its last 3 us. It took 18 to 30 s per code at slow_cold (`signoff sim signoff/hibtherm.toml uic --corner slow_cold`), with uic_error_pct of at most 0.008 %.
 
 The new level buffer then broke the loop bench at slow_cold and -40 C. Its operating point failed with every node NaN, and with the copy opened at pg held at VSSA instead, the sweep at code 63 had not finished after 15 min of CPU. Both stemmed from the closed copy's oscillator resting at its balanced dc point, which each sweep point solved again. The closed copy's oscillator is now held in reset from the bench, as the open copy's already was. That is close to the state the running oscillator spends nearly all of each period in (an empty capacitor ramping), and the margin did not move (105.93 deg at code 0). The loop bench then took 2 CPU-min for all three temperatures at slow_cold (`signoff sim signoff/hibtherm.toml loop --corner slow_cold`), where its -40 C run alone had taken 12 min of wall time in CI.
+
+## Mismatch sample 13 needed the transient fallback
+
+In the CI run of revision 2a30b29, trim_mc sample 13 stopped at its first readback, code 26 at -40 C, because the operating point failed dynamic and true gmin stepping and source stepping, and only ngspice's transient fallback solved it. The same deck on its own failed in the same way, and raising gminsteps and srcsteps to 100 or itl1 to 1000 did not help, nor did a nodeset on pg, vsense and tap or on the start-up's timer and release nodes. The new start-up's timer node has no DC path but the timer's own PMOS, so every Newton attempt that moves pg also moves that node. The conversion decks (benches/trim.py and benches/sensor.sp) now start the timer node at VDDA with a .ic, which is the state the start-up holds from 4 us after en, and the operating point then converged by dynamic gmin stepping in 1.5 s. The tap sits 1.4 mV below vsense in that sample, which is the OTA's offset in that draw.
+
+## A uic run read a figure from a transient that had stopped
+
+In the same run the uic bench at slow_cold, -40 C and code 0 stopped at 7.68 us on "timestep too small" at node en, whose 1 kOhm source and 20 fF make a 20 ps time constant. The bench still printed a figure, averaged over what it had. The bench now fails a code whose transient stopped short of 10 us, and en carries 100 fF, a more likely load for the pin and its wire. Both codes then ran to the end at that corner, with the error unchanged at code 63 (0.026 %).
