@@ -1,0 +1,213 @@
+# hibtherm datasheet
+
+hibtherm is a junction-temperature sensor hard macro for IHP SG13G2. You place it beside the circuit whose junction temperature you want to read, feed it a 1 MHz reference clock, and it returns a 16-bit count that rises with temperature. It reads from -40 to 110 C on a 1.08 to 1.32 V supply. A two-point trim on the tester at 30 and 90 C sets its slope and offset, so you need no per-part table.
+
+## How it works
+
+A self-cascode MOS element makes vsense, a voltage proportional to absolute temperature. A two-stage OTA forces vsense across one tap of an rppd ladder, and the slope code on trim_slope[5:0] chooses the tap. A cascoded PMOS mirror copies the ladder current into the element, the OTA bias, the comparator and a relaxation oscillator. The oscillator charges a 1 pF MIM capacitor with the copied current until a comparator trips against vref and resets it, so its frequency is proportional to the current. It runs near 2 MHz at 27 C (8192 counts in the 4096 us window at mid codes, row conversion_typical below). A level buffer restores the comparator output to full swing and drives osc_out.
+
+The counter (hibtherm_counter, SystemVerilog) counts the rising edges of osc_out while a window of 4096 clk_ref cycles is open. It starts from trim_offset instead of zero, so the result already carries the offset trim. The slope code sets the count's gain in counts per kelvin, and the offset sets where the count lies.
+
+The converter contains a start-up circuit that holds it off while en is low and releases it once after en rises, so the loop settles into its single operating point with current.
+
+## Pins
+
+The analog top (hibtherm_analog) and the counter together form the macro.
+
+| Pin | Direction | Level | Meaning |
+|---|---|---|---|
+| VDDA | supply | 1.08 to 1.32 V | Analog supply |
+| VSSA | supply | 0 V | Analog ground |
+| en | input | VDDA logic | High enables the converter. Low holds it off |
+| vref | input | 0.5 V, analog | Comparator threshold of the oscillator, from the on-chip reference |
+| trim_slope[5:0] (s0..s5) | input | VDDA logic | Slope code, s0 is the least significant bit. Hold it static while converting |
+| osc_out | output | VDDA logic | Oscillator output, near 2 MHz at 27 C. The counter counts its rising edges. The benches load it with 10 fF |
+| clk_ref | input | digital | 1 MHz reference clock that times the window |
+| rst_n | input | digital | Asynchronous reset, active low. Clears count and done |
+| start | input | digital, synchronous to clk_ref | A rising edge starts a conversion. An edge during a conversion is ignored |
+| trim_offset[15:0] | input | digital | Offset code in two's complement, sampled at the start edge |
+| count[15:0] | output | digital | Result D = N + trim_offset, held until the next result |
+| done | output | digital | High while count holds a new result. Low from a start edge until the result arrives |
+
+## Operating conditions
+
+| Parameter | Condition |
+|---|---|
+| Supply VDDA | 1.08 to 1.32 V, 1.2 V typical |
+| Junction temperature | -40 to 110 C |
+| clk_ref | 1 MHz |
+| vref | 0.5 V from the on-chip reference |
+| Analog supply current | below 15 uA at typical, 1.2 V and 27 C (12.9 uA in the CI run of revision 2a30b29) |
+| Trim insertions | 30 and 90 C at 1.2 V |
+
+The count is proportional to the window, so clk_ref must have the same frequency in your system as on the tester.
+
+The benches feed vref from a fixed 0.5 V source through 10 kOhm with 10 pF, so no figure below contains reference drift. The product's on-chip reference drift adds a mostly linear error, because the oscillator period scales with vref, and the two-point trim removes it together with the sensor's own slope and offset. Only its curvature remains after trim.
+
+## Transfer function
+
+The counter gives D = N + trim_offset, where N is the number of oscillator edges in the 4096 us window. You convert D to temperature in two steps:
+
+    u = D / 25 - 50           (C)
+    T = u + KAPPA (u - 30) (u - 90)
+
+KAPPA is 1.61e-4 per kelvin (`KAPPA` in `hibtherm/trim.py`). It was fitted to conversions at code 32 from -40 to 110 C at tt and 1.2 V on the extracted core by the sweep bench, `signoff sim signoff/hibtherm.toml sweep --corner tt`, which printed kappa_per_k 1.608e-4 with a fit error of 0.066 C and 23.09 counts/K at code 32 (recorded in hibtherm/trim.py and doc/design_notes.md). The curvature term is zero at both insertions, so the trim remains a plain slope and offset trim. For example, D = 2125 gives u = 35 C and T = 34.96 C (`hibtherm.trim.temperature_c`).
+
+After trim one count is about 1/25 C. The worst step of one count over the range is 0.041 C (resolution row below).
+
+## Conversion sequence
+
+1. Hold rst_n low, then release it while start is low. count and done are then 0.
+2. Set trim_slope[5:0] and raise en. The start-up row below holds the converter to 20 us from en, so wait at least that long before the first start.
+3. Set trim_offset and raise start, synchronous to clk_ref. The counter samples the rising edge, loads trim_offset, clears done and opens the window for 4096 cycles of clk_ref.
+4. The window closes after 4.096 ms. Once the gate has passed back from the oscillator domain (a few osc_out and clk_ref cycles), count takes the result and done rises. A conversion therefore takes about 4.1 ms.
+5. Read count while done is high. It holds until the next start.
+
+If osc_out stops (en low during a conversion), done stays low until the next reset. A start edge seen during a conversion is ignored, so a window is never cut short.
+
+## Trim procedure
+
+The tester converts at three slope codes at each insertion, with trim_offset at 0, so that count is N itself.
+
+1. Bring the part to 30 C at VDDA = 1.2 V with en high.
+2. Convert once at each of the slope codes 8, 32 and 56, and record each count.
+3. Bring the part to 90 C and repeat step 2.
+4. Write the six counts to a CSV file with the header `temp_c,code,count`, one line per count, in any order.
+5. Run `hibtherm-trim COUNTS.csv` (or `python3 -m hibtherm.trim COUNTS.csv`). Add `--out FILE` to have the result written to a file as well.
+6. Store the printed slope_code for trim_slope[5:0] and the printed offset for trim_offset[15:0].
+
+Tester time is about seven 4.1 ms conversions an insertion. An input file looks like this:
+
+    temp_c,code,count
+    30,8,9055
+    30,32,7267
+    30,56,6069
+    90,8,10847
+    90,32,8705
+    90,56,7270
+
+For this file (`tests/cases/trim_typical.csv`) the command prints:
+
+    slope_code = 27
+    offset = -5579
+    predicted_slope = 24.9949
+
+The trim takes ln N as a quadratic in ln R_tap through the three codes at each insertion, which predicts the count at every code. It picks the code whose predicted slope is nearest 25 counts/K and then the offset that centres the remaining error at 35 C. predicted_slope is that code's slope in counts/K.
+
+On any of the errors below the command prints `hibtherm.trim: error:` and the cause on stderr, prints nothing on stdout, writes no output file and exits with status 2.
+
+| Cause | Message |
+|---|---|
+| Header other than temp_c,code,count | header must be temp_c,code,count |
+| A line with more than three fields | line N has more than three fields |
+| A temperature other than 30 or 90 C | temperature T C is not an insertion (30 or 90 C) |
+| A file that cannot be read | the system's own message |
+| A temperature or code that is not a number | temperature 'x' is not a number, code 'x' is not a number |
+| A code that is not an integer | code 'x' is not an integer |
+| A code outside 0 to 63 | code C is outside 0 to 63 |
+| A code other than 8, 32 or 56 | code C is not a measured trim code (8, 32, 56) |
+| A count that is missing (no line or an empty field) | count missing at T C, code C |
+| A count that is not a number, not finite or not positive | count 'x' at T C, code C is not a number, is not a finite number, or is not positive |
+| Two counts for one temperature and code | duplicate count at T C, code C |
+| A count that falls from 30 to 90 C | count at code C falls from 30 C to 90 C |
+| A chosen code of 0 or 63 | chosen slope code C is out of the trim range (1 to 62) |
+| An offset outside the 16-bit range | offset O does not fit the 16-bit trim_offset |
+
+## Results
+
+The rows are the specification's limits (signoff/hibtherm.limits.toml) followed by the project's own rows (signoff/hibtherm.toml), judged by `signoff run signoff/hibtherm.toml` in CI at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 110 C, bcs). A row limited to tt reads "not judged" at the other corners. A cell that reads (from CI) has no figure in the CI run of revision 2a30b29 and will be filled in from the final CI run.
+
+The netlist column says what was simulated. "Extracted core" means ptat_element, vi_ota, trim_ladder and pmos_mirror from their extracted layouts, with vi_startup, comparator, osc_core and level_buffer on the schematic with estimated wire loads. The sign-off's own table calls these rows "on the schematic" because of the blocks that are not drawn.
+
+### Specification rows
+
+| Row | Limit | tt | slow_cold | fast_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| residual, trimmed error over -40 to 110 C at 1.08, 1.2 and 1.32 V | within ±2.5 C | 0.96 C (code 25) | 1.39 C (code 10) | 1.36 C (code 43) | extracted core | CI run of revision 2a30b29 |
+| residual_mismatch, 20 samples at 1.2 V | within ±3.0 C | (from CI) | not judged | not judged | extracted core | (from CI) |
+| supply_shift, 1.08 to 1.32 V at 27 C | below 2.0 C | 0.59 C | 1.50 C | 0.24 C | extracted core | CI run of revision 2a30b29 |
+| supply_current at 1.2 V and 27 C | below 15 uA | 12.89 uA | not judged | not judged | extracted core | CI run of revision 2a30b29 |
+| resolution, worst step of one count | finer than 0.1 C per count | 0.0407 C | 0.0406 C | 0.0399 C | extracted core | CI run of revision 2a30b29 |
+| phase_margin of the OTA loop, worst over -40, 27 and 110 C | at least 55 deg | 100.5 deg | 106.0 deg | 95.2 deg | extracted core | CI run of revision 2a30b29 |
+| startup, worst over -40 and 110 C | within 20 us of enable | 0.035 us | 0.128 us | 0.023 us | extracted core | CI run of revision 2a30b29 |
+| conversion_typical, count at 27 C, mid codes | 6554 to 9830 counts | 8192 | not judged | not judged | extracted core | CI run of revision 2a30b29 |
+| conversion, counter minus f × window, raw window counts | at most 1 count | -0.36 | 0.11 | 0.60 | extracted core | CI run of revision 2a30b29 |
+| model_agreement, model count at 27 C against the transistors | within 1 % | (from CI) | (from CI) | (from CI) | model | (from CI) |
+| model_mismatch (stretch), trimmed error under mismatch | within ±1.0 C | (from CI) | not judged | not judged | model | (from CI) |
+| logic_bench, self-checking bench failures | 0 | (from CI) | not judged | not judged | RTL in Icarus | (from CI) |
+| logic_reset, unknown outputs after reset | 0 | (from CI) | not judged | not judged | RTL in Icarus | (from CI) |
+| logic_setup, worst setup slack, slow and fast Liberty corners with a 5 % derate | at least 0 ns | (from CI) | not judged | not judged | routed counter (OpenROAD) | (from CI) |
+| logic_hold, worst hold slack, same corners | at least 0 ns | (from CI) | not judged | not judged | routed counter (OpenROAD) | (from CI) |
+| logic_routing, route violations | 0 | (from CI) | not judged | not judged | routed counter (OpenROAD) | (from CI) |
+
+### Project rows
+
+| Row | Limit | tt | slow_cold | fast_hot | Netlist | Run |
+|---|---|---|---|---|---|---|
+| count_convergence, count shift from reltol 1e-4 to 1e-5 | at most 1 count | 0.09 | not judged | not judged | extracted core | CI run of revision 2a30b29 |
+| operating_point, worst tap to vsense error | at most 1 mV | 0.57 mV | not judged | not judged | extracted core | CI run of revision 2a30b29 |
+| ladder_current, worst error against vsense/R_tap | at most 1 % | 0.84 % | not judged | not judged | extracted core | CI run of revision 2a30b29 |
+| mirror_headroom, least Vsd above 4 UT + 50 mV | at least 0 mV | 143 mV | 68 mV | 16 mV | extracted core | CI run of revision 2a30b29 |
+| one_state, sign changes of v(tap) - v(vsense) | exactly 1 | 1 | 1 | 1 | extracted core | CI run of revision 2a30b29 |
+| uic_settling, ladder current after a uic start | at most 1 % | (from CI) | (from CI) | (from CI) | extracted core | (from CI) |
+| follower_margin, the element's follower loop | at least 55 deg | 87.0 deg | 88.3 deg | 85.7 deg | extracted core | CI run of revision 2a30b29 |
+| element_current, least after start-up at -40 and 110 C | at least 100 nA | 150.2 nA | 142.6 nA | 154.0 nA | extracted core | CI run of revision 2a30b29 |
+| trim_code, chosen slope code | 4 to 59 | 25 | 10 | 43 | extracted core | CI run of revision 2a30b29 |
+| trim_code_mismatch, chosen code of each sample | 4 to 59 | (from CI) | not judged | not judged | extracted core | (from CI) |
+| trim_prediction, measured minus predicted count | at most 1 count | 0.51 | 0.25 | 0.34 | extracted core | CI run of revision 2a30b29 |
+
+The CI run of revision 2a30b29 ended in SIGNOFF FAIL because one trim_mc sample and one uic run gave no value (report.json of that run). residual_mismatch and trim_code_mismatch had 19 of 20 samples, because sample 13's operating point needed ngspice's transient fallback, which fails a conversion. uic_settling had 8 of 9 runs, because the run at slow_cold and -40 C stopped with "timestep too small" at node en. A row with a missing sample or run is not measured, so its cells read (from CI).
+
+### Trimmed error
+
+![Trimmed error against temperature at each corner and supply](datasheet_error.png)
+
+The error of the trimmed reading against the true junction temperature, from the trim bench's error figures at each corner and supply (CI run of revision 2a30b29, extracted core). The lines at ±2.5 C are the residual limit.
+
+The plot of count against temperature at each corner (doc/datasheet_count.png) needs the trim bench's count figures and the model's transfer records, which the CI run of revision 2a30b29 does not hold: (from CI).
+
+### Mismatch
+
+![Residual and slope code over the mismatch samples](datasheet_mismatch.png)
+
+Each mismatch sample at tt and 1.2 V is trimmed on its own. In the CI run of revision 2a30b29 the 19 samples that gave a value read a residual of 0.15 to 1.08 C at slope codes 20 to 29 (the trim_mc bench logs of that run), against the ±3.0 C limit. The model's mismatch spread is mc_residual_c (from CI), against residual_mismatch on transistors (from CI), so the agreement between the two is (from CI).
+
+Mismatch that acts linearly in temperature (the OTA offset, mirror and element threshold) is removed by the trim along with the corner's own slope and offset.
+
+## Model
+
+The Python model takes four block parameters at each corner: the PTAT slope, the resistor temperature coefficient, the oscillator's current gain, and the comparator delay with its temperature coefficient.
+
+| Figure | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|
+| count_error_pct, model count at 27 C against the transistors | (from CI) | (from CI) | (from CI) | (from CI) |
+| residual_model_c, trimmed error from the model | (from CI) | (from CI) | (from CI) | (from CI) |
+| dead_time_pct, dead time as a share of the period | (from CI) | (from CI) | (from CI) | (from CI) |
+| mc_residual_c, trimmed error under mismatch | (from CI) | not judged | not judged | (from CI) |
+| Count noise, estimate from .noise of the element and the OTA (counts rms) | (from CI) | (from CI) | (from CI) | (from CI) |
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the count noise is an estimate from .noise and is not a measured figure.
+
+## Open items
+
+These items stand in signoff/pending and are still run and printed:
+
+| Item | State |
+|---|---|
+| model_agreement, model_mismatch | The model is not built yet |
+| logic_bench, logic_reset | The self-checking Icarus bench and the reset test of hibtherm_counter are not built yet |
+| logic_setup, logic_hold, logic_routing | The counter has not been taken through the OpenROAD flow yet |
+| fault_circuit_model, fault_logic | The planted circuit fault that must move a figure of the model, and the planted logic fault, are not built yet |
+| crossing_ff_wcs_tap_ratio | The ladder's tap ratio at code 0 is 0.234 % off at ff_wcs against 0.15 %, from the head resistance's temperature coefficient |
+| crossing_element_dc_window | element_dc reads vsense/UT outside 2.55 to 2.78 at ss_hot_low, ff_cold_high and ff_hot_low, because its feed resistor makes the element current follow VDDA |
+| crossing_ss_bcs_loop | The loop bench's open-loop sweep at ss_bcs, code 63, found no operating point at pg = 0 |
+
+The crossing items come from `make crossings`, described in doc/crossings.md. In addition, residual_mismatch, trim_code_mismatch and uic_settling gave no value in the CI run of revision 2a30b29, as described under Results.
+
+## Plots
+
+`tools/datasheet_plots.py` makes the PNG files in doc/ from a sign-off run and says which it made and which it could not:
+
+    python3 tools/datasheet_plots.py build/signoff/hibtherm/spec/values.csv --run "CI run of revision 2a30b29" [--transfer tt=PATH ...]
+
+It reads the corners and slope codes from values.csv, the trim bench's count and error figures and the trim_mc samples from the bench logs beside it, and each corner's model transfer record (a CSV file with the columns temp_c and count) from `--transfer`. It needs matplotlib (`pip install .[plots]`).
