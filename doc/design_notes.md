@@ -133,3 +133,15 @@ In the CI run of revision 2a30b29, trim_mc sample 13 stopped at its first readba
 ## A uic run read a figure from a transient that had stopped
 
 In the same run the uic bench at slow_cold, -40 C and code 0 stopped at 7.68 us on "timestep too small" at node en, whose 1 kOhm source and 20 fF make a 20 ps time constant. The bench still printed a figure, averaged over what it had. The bench now fails a code whose transient stopped short of 10 us, and en carries 100 fF, a more likely load for the pin and its wire. Both codes then ran to the end at that corner, with the error unchanged at code 63 (0.026 %).
+
+## The reset test counted unknown outputs on a correct counter
+
+The first reset test counted 8220 unknown samples, because Icarus reported `$isunknown({count, done})` as true with both outputs at 0. Each output is now tested on its own, and the count is 0. A copy of the counter with count's reset removed gives 8219.
+
+## Plusargs into array elements
+
+Icarus refused `$value$plusargs` into an array element ("second argument must be a variable"). Each value is now read into a scalar first.
+
+## Reset recovery against osc missed by 0.57 ns
+
+The first flow run's final report gave -0.57 ns of setup slack at the slow corner, on the recovery path from rst_n to the osc-domain registers. The 200 ns bound from clk_ref to osc counted from the clk_ref edge, so it included rst_n's 200 ns input delay. gate_ref is still low when rst_n rises, so every osc-domain register loads its own reset value whatever edge the release lands on. The SDC now has a false path from rst_n to osc with that reason. The worst slacks are then 197.73 ns for setup and 0.093 ns for hold (`signoff sim signoff/hibtherm.toml flow`).
