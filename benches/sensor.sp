@@ -42,9 +42,6 @@ Cosc osc_out 0 10f
 * point alone would hold the oscillator at its balanced DC point.
 .ic v(xsensor.iosc)=0
 
-* Start with the start-up released, as the conversion benches do
-.ic v(xsensor.xstartup.d)={vdd}
-
 * reference clock, reset and start
 Vclk clk_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fref - tedge} {1/fref})
 Rclk clk_src clk_pin 2k

@@ -92,14 +92,14 @@ Cpin osc_out 0 10f
 * small" in about one run of ten.
 .options trtol=1
 
+* Give every node 1 TOhm to ground, as the loop bench does. Without it, operating
+* points of mismatch samples at -40 C failed every stepping method and needed the
+* transient fallback. It adds 0.5 pA to the 1 uA that charges the capacitor.
+.options rshunt=1e12
+
 * Start the timing capacitor empty with the reset released. The operating
 * point alone would hold the oscillator at its balanced DC point.
 .ic v(xsensor.iosc)=0
-
-* Start with the start-up released, as it is once en has been high for 4 us.
-* Without it one mismatch sample's operating point at -40 C failed every
-* stepping method and needed the transient fallback.
-.ic v(xsensor.xstartup.d)={{vdd}}
 .end
 """
 

@@ -126,9 +126,9 @@ The uic transient in the loop bench simulated the open copy of the converter too
 
 The new level buffer then broke the loop bench at slow_cold and -40 C. Its operating point failed with every node NaN, and with the copy opened at pg held at VSSA instead, the sweep at code 63 had not finished after 15 min of CPU. Both stemmed from the closed copy's oscillator resting at its balanced dc point, which each sweep point solved again. The closed copy's oscillator is now held in reset from the bench, as the open copy's already was. That is close to the state the running oscillator spends nearly all of each period in (an empty capacitor ramping), and the margin did not move (105.93 deg at code 0). The loop bench then took 2 CPU-min for all three temperatures at slow_cold (`signoff sim signoff/hibtherm.toml loop --corner slow_cold`), where its -40 C run alone had taken 12 min of wall time in CI.
 
-## Mismatch sample 13 needed the transient fallback
+## Mismatch samples needed the transient fallback at -40 C
 
-In the CI run of revision 2a30b29, trim_mc sample 13 stopped at its first readback, code 26 at -40 C, because the operating point failed dynamic and true gmin stepping and source stepping, and only ngspice's transient fallback solved it. The same deck on its own failed in the same way, and raising gminsteps and srcsteps to 100 or itl1 to 1000 did not help, nor did a nodeset on pg, vsense and tap or on the start-up's timer and release nodes. The new start-up's timer node has no DC path but the timer's own PMOS, so every Newton attempt that moves pg also moves that node. The conversion decks (benches/trim.py and benches/sensor.sp) now start the timer node at VDDA with a .ic, which is the state the start-up holds from 4 us after en, and the operating point then converged by dynamic gmin stepping in 1.5 s. The tap sits 1.4 mV below vsense in that sample, which is the OTA's offset in that draw.
+In the CI run of revision 2a30b29, trim_mc sample 13 stopped at its first readback, code 26 at -40 C, because the operating point failed dynamic and true gmin stepping and source stepping, and only ngspice's transient fallback solved it. The same deck on its own failed in the same way. Raising gminsteps and srcsteps to 100 or itl1 to 1000 did not help, nor did a nodeset on pg, vsense and tap, nor the KLU solver. Starting the start-up's timer node at VDDA with a .ic mended sample 13, but in the CI run of revision 607f488 five other samples (2, 6, 7, 18 and 19) then failed at the same readback, because with that node held high the zero-current state is also a solution of the DC problem. With the level buffer of revision a81a1c2 in place of the new one, sample 2's operating point converged by source stepping, so the new stretch path in the buffer makes the DC problem harder, not the start-up. The conversion deck (benches/trim.py) now gives every node 1 TOhm to ground, as the loop and uic benches do, and has no .ic on the timer. In a scratch scan of the operating point alone at -40 C (codes 22, 26 and 29), -10 C and 110 C for the first 20 mismatch seeds at tt, all 100 points converged without the fallback, 99 of them by dynamic gmin stepping. The shunt adds 0.5 pA to the 1 uA that charges the capacitor, and one conversion at tt and 27 C took 22.1 s of CPU with it against 22.8 s without. Sample 2's tap sits 3.1 mV below vsense and sample 13's 1.4 mV, which is the OTA's offset in those draws.
 
 ## A uic run read a figure from a transient that had stopped
 
