@@ -46,7 +46,7 @@ The plan was reviewed before design work by working concrete cases through it (h
      - A 32-cycle window holds about 63 counts, so one count is 1.6 % of a scaled count.
      - serious
      - ``count_error`` is printed in raw window counts, and the model is compared with f times 4096 us.
-     - ``benches/sensor.sp`` prints ``raw_count``, ``f_window``, ``count_error`` and the scaled ``count``.
+     - ``benches/sensor.sp`` prints ``raw_count``, ``f_window``, ``count_error`` and the scaled ``count``. The model bench (``benches/model.py``) compares the model's count at 27 C and code 32 with f times 4096 us of its own whole-circuit conversion, in the row ``model_agreement`` at every corner.
    * - DR-8
      - One count of simulation error moves the -40 C residual by up to 0.3 C.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before design work by working concrete cases through it (h
      - The CPU budget was undercounted.
      - minor
      - 24 transients a corner, one ngspice session a mismatch sample (``hibtherm/session.py`` drives ngspice in pipe mode, so alterparam and reset keep the draw), and conversions that start from the operating point.
-     - The trim bench prints ``conversion_cpu_s``, and the README records the CPU time of one conversion and of CI.
+     - The trim bench prints ``conversion_cpu_s``, and the README records the CPU time of one conversion and of CI. The circuit faults aim at short rows: ``operating_point`` (converter_op bench) and ``conversion_typical`` (one sensor run at tt), and the logic fault at the logic bench.
    * - R2-1
      - The element ran on M1's own off-current, about 0.1 nA at ss and -40 C, and vsense settled with a time constant of milliseconds after power-up, so start-up missed 20 us and early conversions read low. The startup bench stepped en from a settled vsense and hid this.
      - serious

@@ -1,14 +1,23 @@
 """Sensor count model"""
 
+import argparse
+import csv
+import io
 import json
 import math
-from dataclasses import asdict, dataclass, fields
+import sys
+from dataclasses import MISSING, asdict, dataclass, fields
 
 from hibtherm import trim
 
 WINDOW_S = 4096e-6
 REFERENCE_C = 27.0
 REFERENCE_CODE = 32
+TRANSFER_TEMPS_C = tuple(float(temp) for temp in range(-40, 111))
+
+# Newton steps for the loop current, and the relative change that ends them
+CURRENT_STEPS = 30
+CURRENT_TOLERANCE = 1e-13
 
 
 class ModelError(ValueError):
@@ -19,13 +28,17 @@ class ModelError(ValueError):
 class Parameters:
     """Block figures of one corner or one mismatch draw.
 
-    vsense = ptat_slope_v_per_k * T, with T in kelvin
+    v_line(T) = ptat_slope_v_per_k * T + vsense_offset_v, with T in kelvin, is the
+    element's straight line, fed as in the loop at the reference code.
     R_tap(code, T) = resistance_ohm * ladder(code) / ladder(32) * (1 + tc1 * dT + tc2 * dT^2)
-    I = vsense / R_tap
+    I_feed(T) = v_line(T) / R_tap(32, T)
+    vsense = v_line(T) * (1 + element_current_gain * ln(I / I_feed(T)))
+    I = (vsense + ota_offset_v * (1 + ota_offset_tc_per_k * dT)) / R_tap(code, T)
     period = 1 / (current_gain_hz_per_a * I) + delay_s * (1 + delay_tc_per_k * dT)
     N = WINDOW_S / period + trim_offset
 
-    with dT = T - 27 C and ladder(code) = LADDER_BASE + LADDER_STEP * code.
+    with dT = T - 27 C and ladder(code) = LADDER_BASE + LADDER_STEP * code. The
+    loop current I is solved from its own equation, because vsense rises with it.
     """
 
     ptat_slope_v_per_k: float
@@ -35,17 +48,25 @@ class Parameters:
     current_gain_hz_per_a: float
     delay_s: float
     delay_tc_per_k: float
+    vsense_offset_v: float = 0.0
+    element_current_gain: float = 0.0
+    ota_offset_v: float = 0.0
+    ota_offset_tc_per_k: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ModelError(f"parameter {field.name} = {value!r} is not a finite number")
         for name in ("ptat_slope_v_per_k", "resistance_ohm", "current_gain_hz_per_a"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} = {getattr(self, name)!r} must be positive")
         if self.delay_s < 0:
             raise ModelError(f"parameter delay_s = {self.delay_s!r} must not be negative")
+
+        # A current gain of 1 or more has no single loop state
+        if not 0 <= self.element_current_gain < 1:
+            raise ModelError(f"parameter element_current_gain = {self.element_current_gain!r} must lie in 0 to 1")
 
     def save(self, path):
         with open(path, "w") as handle:
@@ -59,9 +80,14 @@ class Parameters:
                 data = json.load(handle)
         except json.JSONDecodeError as error:
             raise ModelError(f"{path}: {error}") from None
+        if not isinstance(data, dict):
+            raise ModelError(f"{path}: expected an object of parameters")
         names = {field.name for field in fields(cls)}
-        if not isinstance(data, dict) or set(data) != names:
-            raise ModelError(f"{path}: expected exactly the keys {sorted(names)}")
+        required = {field.name for field in fields(cls) if field.default is MISSING}
+        unknown = sorted(set(data) - names)
+        missing = sorted(required - set(data))
+        if unknown or missing:
+            raise ModelError(f"{path}: unknown keys {unknown}, missing keys {missing}")
         return cls(**data)
 
 
@@ -73,7 +99,11 @@ def ladder_ratio(code):
 
 
 def vsense_v(parameters, temp_c):
-    return parameters.ptat_slope_v_per_k * (temp_c + trim.KELVIN)
+    """The element's straight line at its feed current."""
+    value = parameters.ptat_slope_v_per_k * (temp_c + trim.KELVIN) + parameters.vsense_offset_v
+    if value <= 0:
+        raise ModelError(f"vsense of {value:g} V at {temp_c:g} C is not positive")
+    return value
 
 
 def tap_resistance_ohm(parameters, temp_c, code=REFERENCE_CODE):
@@ -82,8 +112,35 @@ def tap_resistance_ohm(parameters, temp_c, code=REFERENCE_CODE):
     return parameters.resistance_ohm * ladder_ratio(code) * drift
 
 
+def ota_offset_v(parameters, temp_c):
+    return parameters.ota_offset_v * (1 + parameters.ota_offset_tc_per_k * (temp_c - REFERENCE_C))
+
+
+def feed_current_a(parameters, temp_c):
+    return vsense_v(parameters, temp_c) / tap_resistance_ohm(parameters, temp_c, REFERENCE_CODE)
+
+
 def loop_current_a(parameters, temp_c, code=REFERENCE_CODE):
-    return vsense_v(parameters, temp_c) / tap_resistance_ohm(parameters, temp_c, code)
+    line = vsense_v(parameters, temp_c)
+    feed = feed_current_a(parameters, temp_c)
+    offset = ota_offset_v(parameters, temp_c)
+    resistance = tap_resistance_ohm(parameters, temp_c, code)
+    gain = parameters.element_current_gain
+
+    # Solve I * R = line * (1 + g ln(I / I_feed)) + offset by Newton's method
+    current = (line + offset) / resistance
+    if current <= 0:
+        raise ModelError(f"no loop current at {temp_c:g} C, code {code}")
+    for _ in range(CURRENT_STEPS):
+        error = current * resistance - line * (1 + gain * math.log(current / feed)) - offset
+        slope = resistance - line * gain / current
+        step = error / slope
+        current -= step
+        if current <= 0:
+            raise ModelError(f"the loop current at {temp_c:g} C, code {code} did not converge")
+        if abs(step) <= CURRENT_TOLERANCE * current:
+            return current
+    raise ModelError(f"the loop current at {temp_c:g} C, code {code} did not converge in {CURRENT_STEPS} steps")
 
 
 def dead_time_s(parameters, temp_c):
@@ -102,3 +159,80 @@ def frequency_hz(parameters, temp_c, code=REFERENCE_CODE):
 def count(parameters, temp_c, code=REFERENCE_CODE, trim_offset=0):
     """Count in the window, before rounding."""
     return frequency_hz(parameters, temp_c, code) * WINDOW_S + trim_offset
+
+
+def dead_time_share(parameters, temp_c=REFERENCE_C, code=REFERENCE_CODE):
+    return dead_time_s(parameters, temp_c) / period_s(parameters, temp_c, code)
+
+
+def insertion_counts(parameters):
+    """Rounded counts that the tester takes at the trim codes and insertions."""
+    return [(temp_c, code, round(count(parameters, temp_c, code)))
+            for temp_c in trim.INSERTIONS_C for code in trim.TRIM_CODES]
+
+
+def trimmed_transfer(parameters, temps_c=TRANSFER_TEMPS_C):
+    """Trim on model counts, then read back at the chosen code.
+
+    Returns the trim result and (temperature, count, reading, error) rows, with
+    the count rounded as the counter rounds it.
+    """
+    result = trim.solve_trim(insertion_counts(parameters))
+    rows = []
+    for temp_c in temps_c:
+        value = count(parameters, temp_c, result.slope_code)
+        reading = trim.temperature_c(round(value) + result.offset)
+        rows.append((temp_c, value, reading, reading - temp_c))
+    return result, rows
+
+
+def worst_error_c(rows):
+    """Signed trimmed error of largest size."""
+    if not rows:
+        raise ModelError("no temperatures to judge")
+    return max((row[3] for row in rows), key=abs)
+
+
+def transfer_csv(result, rows):
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(["temp_c", "slope_code", "offset", "count", "reading_c", "error_c"])
+    for temp_c, value, reading, error in rows:
+        writer.writerow([f"{temp_c:g}", result.slope_code, result.offset, f"{value:.3f}",
+                         f"{reading:.4f}", f"{error:.4f}"])
+    return buffer.getvalue()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hibtherm.model",
+                                     description="Print the trimmed transfer of the count model.")
+    parser.add_argument("parameters", help="parameters.json written by the model bench")
+    parser.add_argument("--csv", help="file to write the transfer to")
+    arguments = parser.parse_args(argv)
+
+    try:
+        parameters = Parameters.load(arguments.parameters)
+        result, rows = trimmed_transfer(parameters)
+    except (ValueError, OSError) as error:
+        print(f"hibtherm.model: error: {error}", file=sys.stderr)
+        return 2
+
+    # Report the trim, then the transfer
+    print(f"slope_code = {result.slope_code}")
+    print(f"offset = {result.offset}")
+    print(f"count_27c_code32 = {count(parameters, REFERENCE_C):.2f}")
+    print(f"dead_time_pct = {100 * dead_time_share(parameters):.3f}")
+    print(f"residual_c = {abs(worst_error_c(rows)):.4f}")
+    text = transfer_csv(result, rows)
+    sys.stdout.write(text)
+    if arguments.csv:
+        try:
+            trim.write_atomic(arguments.csv, text)
+        except OSError as error:
+            print(f"hibtherm.model: error: {error}", file=sys.stderr)
+            return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -145,3 +145,31 @@ Icarus refused `$value$plusargs` into an array element ("second argument must be
 ## Reset recovery against osc missed by 0.57 ns
 
 The first flow run's final report gave -0.57 ns of setup slack at the slow corner, on the recovery path from rst_n to the osc-domain registers. The 200 ns bound from clk_ref to osc counted from the clk_ref edge, so it included rst_n's 200 ns input delay. gate_ref is still low when rst_n rises, so every osc-domain register loads its own reset value whatever edge the release lands on. The SDC now has a false path from rst_n to osc with that reason. The worst slacks are then 197.73 ns for setup and 0.093 ns for hold (`signoff sim signoff/hibtherm.toml flow`).
+
+## Model bench: element block failed to solve at ff and 27 C
+
+The element block was first fed from a source that read v(vsense)/v(reference_tap), which divides by zero at Newton's first iteration and needed the transient fallback. The element is now fed from the line and ladder fitted in the previous pass, repeated until the line moves by less than 1e-4 (five passes).
+
+## Model bench: element deck fell back to a transient operating point at tt
+
+The mirror's spare legs were loaded by the OTA and comparator in the element deck. Those legs are now held at 0.25 V.
+
+## Model bench: replica of the ladder leg copied 10 % high
+
+The replica of the ladder's mirror leg had one finger against the extracted leg's four. It now takes w, l and ng from the netlist and its cascode gate from pc, and the copy is within 0.11 %.
+
+## Model bench: the .noise plot held only totals
+
+ngspice keeps each device's contribution only when a points-per-summary count is given, which is now 1. The window integral first used linear 7.6 Hz steps from 1 Hz, which overstated the flicker part of the count-noise estimate by 27 %. The grid now grows geometrically at the bottom, and the tests compare it with a direct sum.
+
+## Model bench: a refused trim stopped the bench
+
+One slow_cold mismatch draw of the model asked for code 0, which the trim refuses. Refused draws are now counted and left out of mc_residual_c, so that the other figures are still judged. At slow_cold the model's slope codes under mismatch reach down to 1.
+
+## Four block parameters did not reproduce the count
+
+With the four parameters of the plan (PTAT slope, resistor temperature coefficients, the oscillator's current gain and the dead time with its temperature coefficient) the model's count at 27 C and code 32 missed the transistor conversion by -0.90, -0.59 and -1.26 % at tt, slow_cold and fast_hot, so fast_hot failed the 1 % row. The element's straight line does not pass through 0 K (8.4 mV at tt), vsense rises with its current (gain 0.12), and the OTA's offset shifts the tap. The model therefore also takes the element's intercept and current gain and the OTA's offset with its temperature coefficient from the same block simulations, and its count then agrees within 0.06 % at every corner (`signoff sim signoff/hibtherm.toml model`). With the current gain the model's own trim picks codes 24, 8 and 45 at the three corners, and without it 23, 6 and 46.
+
+## Dead time above 2 % of the period
+
+The model bench reads the dead time as 2.44 % of the period at tt, 27 C and code 32 (12.1 ns), 2.49 % at slow_cold and 2.69 % at fast_hot, against the 2 % that the comparator was sized for. About 4.7 ns is the comparator's trip delay and 5.4 ns the level buffer's reset stretch, which was lengthened to hold supply_shift at slow_cold. The trimmed residual rows are met with it, because the trim and KAPPA absorb a dead time that drifts linearly. Not fixed, and the dead_time row stays open. A comparator tail cut to one unit of three raised it to 4.22 % in a scratch oscillator run.
