@@ -15,7 +15,7 @@ A self-cascode MOS PTAT element makes vsense. A two-stage OTA forces vsense acro
 
 ## Status
 
-The whole sensor is built in transistors, and its core (ptat_element, vi_ota, trim_ladder and pmos_mirror) is drawn from the kit's device cells and simulated from its extracted netlists. Every figure that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which CI prints. `doc/design_notes.md` keeps each failure found so far with its cause and fix, `doc/design_review.rst` the review findings with the bench or test that covers each, and `doc/crossings.md` the run at the corner crossings.
+The whole sensor is built in transistors, and its core (ptat_element, vi_ota, trim_ladder and pmos_mirror) is drawn from the kit's device cells and simulated from its extracted netlists. The counter has a self-checking Icarus bench around the count model and goes through the kit's OpenROAD flow. Every figure that is not met is listed with its reason in `signoff/pending`, which CI prints. `doc/datasheet.md` is the integrator's guide, `doc/model.md` describes the count model, `doc/design_notes.md` keeps each failure found so far with its cause and fix, `doc/design_review.rst` the review findings with the bench or test that covers each, and `doc/crossings.md` the run at the corner crossings.
 
 | Block | Drawn | DRC errors | LVS | Rows met |
 |---|---|---|---|---|
@@ -24,49 +24,56 @@ The whole sensor is built in transistors, and its core (ptat_element, vi_ota, tr
 | trim_ladder | yes, `layout/trim_ladder.py` | 0 | match | tap_ratio (own configuration) at every corner |
 | pmos_mirror | yes, `layout/pmos_mirror.py` | 0 | match | copy_error (own configuration) at every corner |
 | vi_startup, comparator, osc_core, level_buffer | no, simulated from the schematic with estimated wire loads | not run | not run | judged by the whole-circuit rows below |
-| hibtherm_counter (SystemVerilog) | not through the flow yet | not run | not run | conversion, through d_cosim |
+| hibtherm_counter (SystemVerilog) | through the OpenROAD flow, `flow/run.py` (doc/counter_routed.png) | 0 route violations from the detailed router, the kit's KLayout deck not run | not run | conversion through d_cosim, logic_bench and logic_reset (logic bench), logic_setup 197.73 ns, logic_hold 0.093 ns and logic_routing 0 (flow bench) |
 
 The drawn blocks' DRC, LVS and rows come from `signoff run signoff/CELL.toml` in CI. The layout views are in doc/layout_*.png.
 
 ## Results
 
-The whole-circuit rows are judged on the extracted core (ptat_element, vi_ota, trim_ladder and pmos_mirror) with the other blocks on the schematic, which the sign-off's table calls "on the schematic" for that reason. The figures come from CI's `signoff run signoff/hibtherm.toml` in a fresh clone (`.ci/run`), the trim rows and the slow_cold loop figure from the run of revision 47dafdb and the others from the run of revision e067fd8, whose circuits are the same.
+The whole-circuit rows are judged on the extracted core (ptat_element, vi_ota, trim_ladder and pmos_mirror) with the other blocks on the schematic, which the sign-off's table calls "on the schematic" for that reason. Every figure here comes from CI's `signoff run signoff/hibtherm.toml` in a fresh clone (`.ci/run`) of revision 036ccec, which ended in SIGNOFF OPEN with only dead_time open.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | conversion_typical, count at 27 C, mid codes | 6554 to 9830 | 8192 | not judged | not judged | sensor |
-| conversion, counter minus f × window | at most 1 count | -0.61 | -0.05 | -0.91 | sensor |
-| supply_current | below 15 uA | 13.12 uA | not judged | not judged | sensor |
-| residual after trim | 2.5 C | 0.94 C (code 24) | 1.43 C (code 9) | 1.10 C (code 44) | trim |
-| supply_shift at 27 C | 2.0 C | 1.46 C | 2.33 C, open | 0.59 C | trim |
-| resolution | 0.1 C | 0.040 C | 0.040 C | 0.040 C | trim |
-| residual_mismatch, 20 samples | 3.0 C | 0.15 to 0.93 C, codes 20 to 28 | not judged | not judged | trim_mc |
-| phase_margin at -40, 27 and 110 C | 55 deg | 100.4 to 101.6 | 105.9 to 106.3 | 95.1 to 97.0 | loop |
-| startup at -40 and 110 C | 20 us | 8.17 and 7.78 us | no figure at -40 C, open; 14.4 us at 110 C | 3.31 and 4.66 us | startup |
+| conversion, counter minus f × window | at most 1 count | -0.36 | 0.11 | 0.60 | sensor |
+| supply_current | below 15 uA | 12.89 uA | not judged | not judged | sensor |
+| residual after trim | 2.5 C | 0.96 C (code 25) | 1.39 C (code 10) | 1.36 C (code 43) | trim |
+| supply_shift at 27 C | 2.0 C | 0.59 C | 1.50 C | 0.24 C | trim |
+| resolution | 0.1 C | 0.041 C | 0.041 C | 0.040 C | trim |
+| residual_mismatch, 20 samples | 3.0 C | 0.15 to 1.08 C, codes 20 to 29 | not judged | not judged | trim_mc |
+| phase_margin at -40, 27 and 110 C | 55 deg | 100.5 to 101.7 | 106.0 to 106.4 | 95.2 to 97.1 | loop |
+| startup at -40 and 110 C | 20 us | 0.023 and 0.035 us | 0.128 and 0.054 us | 0.015 and 0.023 us | startup |
+| model_agreement, model count at 27 C against its own conversion | 1 % | 0.007 % | 0.013 % | 0.061 % | model |
+| model_mismatch (stretch), from the model | 1.0 C | 0.65 C | not judged | not judged | model |
+| logic_bench and logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | not judged | not judged | logic |
+| logic_setup, logic_hold, logic_routing | 0 ns, 0 ns, 0 violations | 197.73 ns, 0.093 ns, 0 | not judged | not judged | flow |
 
 The project's own rows hold the review's checks:
 
 | Row | Bound | Figures |
 |---|---|---|
-| count_convergence, count shift from reltol 1e-4 to 1e-5 | 1 count | 0.09 at tt |
-| operating_point and ladder_current (DR-1) at tt | 1 mV, 1 % | 0.57 mV, 0.84 % (1.75 mV and 2.19 % at fast_hot, printed) |
+| count_convergence, count shift from reltol 1e-4 to 1e-5 | 1 count | 0.08 at tt |
+| operating_point and ladder_current (DR-1) at tt | 1 mV, 1 % | 0.57 mV, 0.84 % |
 | mirror_headroom, least Vsd above 4 UT + 50 mV | 0 mV | 143, 68 and 16 mV at tt, slow_cold and fast_hot |
-| one_state, sign changes of v(tap) - v(vsense) | exactly 1 | 1 wherever the loop bench ran |
-| uic_settling, ladder current after a uic start | 1 % | below 0.001 % |
-| follower_margin, the element's follower loop | 55 deg | 87.0, 88.3 and 85.8 deg |
-| element_current after start-up | 100 nA | at least 144 nA where the start-up settles |
-| trim_code and trim_code_mismatch | 4 to 59 | 24, 9 and 44; 20 to 28 under mismatch |
-| trim_prediction, measured minus predicted count | 1 count | at most 0.44 |
+| one_state, sign changes of v(tap) - v(vsense) | exactly 1 | 1 at every corner and temperature |
+| uic_settling, ladder current 7 to 10 us after a uic start | 1 % | at most 0.040 % (uic bench) |
+| follower_margin, the element's follower loop | 55 deg | 87.0, 88.3 and 85.7 deg |
+| element_current after start-up | 100 nA | at least 142.6 nA |
+| trim_code and trim_code_mismatch | 4 to 59 | 25, 10 and 43; 20 to 29 under mismatch |
+| trim_prediction, measured minus predicted count | 1 count | at most 0.38 |
+| dead_time, share of the period at 27 C (model bench) | 2 % | 2.44 % at tt, open (2.49 and 2.69 % at slow_cold and fast_hot, printed) |
 
-The element bench reads vsense at 27 C as 68.3, 69.5 and 66.8 mV and its current gain at code 0 and 110 C as 0.162, 0.154 and 0.171 at tt, slow_cold and fast_hot. The OTA's gate current onto vsense is below 0.001 % of the element current at -40 C.
+The model's Monte Carlo (1000 seeded draws at tt) reads a worst trimmed error of 0.65 C with a standard deviation of 0.12 C, against 0.24 C over the 20 transistor samples, so the model's mismatch spread is about half as wide as that of the transistors. Its count noise estimate, from .noise of the element, the OTA and the mirror referred to the 4096-cycle window, is 9.3 counts rms (0.40 C) at tt, and is an estimate, not a measured figure.
 
-KAPPA is 1.61e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` on the extracted core with the current level buffer (23.09 counts/K at code 32, fit error 0.066 C). The element's own curvature cancels about half of the rppd's 3.4e-4 per kelvin.
+The element bench reads vsense at 27 C as 68.3, 69.5 and 66.8 mV and its current gain at code 0 and 110 C as 0.162, 0.154 and 0.171 at tt, slow_cold and fast_hot (revision 036ccec). The OTA's gate current onto vsense is below 0.001 % of the element current at -40 C.
+
+KAPPA is 1.61e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` on the extracted core with the current level buffer (23.09 counts/K at code 32, fit error 0.066 C). The element's own curvature cancels about half of the rppd's 3.4e-4 per kelvin. The same sweep on revision 036ccec, whose conversion deck shunts every node with 1 TOhm, read 1.595e-4 with a fit error of 0.071 C, which would move the reading by at most 0.014 C at -40 C, so KAPPA was kept.
 
 ## Run time
 
-One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 28 s of CPU at tt, 27 C and code 32 on the reduced extracted core (scratch run of the trim bench's conversion), against the plan's 20 s. More than half of it goes to the ladder's tap tree. In CI, with eight jobs, the trim bench printed 29 to 34 s as its longest conversion at each corner (revision 47dafdb). The loop bench at slow_cold and -40 C is the longest single run, because every point of its open-loop sweep needs ngspice's transient fallback there.
+One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 22 s of CPU at tt, 27 C and code 32 on the reduced extracted core when it runs alone (scratch run of the trim bench's conversion deck), against the plan's 20 s. More than half of it goes to the ladder's tap tree. In CI, with eight jobs at once, the trim bench printed 38 to 40 s as its longest conversion at each corner and trim_mc 28 to 44 s (revision 036ccec).
 
-`.ci/run` on revision 47dafdb in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm and SIGNOFF PASS for the four drawn blocks, in 28 min 17 s of wall time and 194 min of CPU (user) on 8 cores. Most of the CPU is trim_mc (about 120 min) and trim (about 45 min). That is above the 150 CPU-min budget, so on a 2-core machine expect about 100 min.
+`.ci/run` on revision 036ccec in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm (dead_time open) and SIGNOFF PASS for the four drawn blocks, in 31 min 2 s of wall time and 202 min of CPU (user) on 8 cores. That is above the aim of 30 min and the budget of about 150 CPU-min. The sweep bench ran beside it for the first 7 min on one core. The longest benches are the trim bench at each corner (14 to 15 min of wall time and about the same CPU each) and trim_mc (20 samples of 4.5 to 6 min each, about 104 min in all). The model bench takes 71 to 79 s of CPU per corner and the flow about 2 CPU-min. On a 2-core machine expect about 105 min.
 
 ## Set-up
 
@@ -79,6 +86,14 @@ Run the main job, the whole-circuit sensor bench at typical, which prints the co
 Run the tests (the layout build and extraction, pytest, then the sign-off of every configuration in `signoff/`):
 
     make test
+
+Run the count model at one corner, the counter's logic bench (Icarus) and its OpenROAD flow (about 2 CPU-min):
+
+    signoff sim signoff/hibtherm.toml model --corner tt
+    signoff sim signoff/hibtherm.toml logic
+    signoff sim signoff/hibtherm.toml flow
+
+The model bench writes parameters.json and model_transfer.csv into its run folder, and `hibtherm-model PARAMETERS.json` (or `python3 -m hibtherm.model`) prints the model's trimmed transfer from such a file. `python3 tools/datasheet_plots.py build/signoff/hibtherm/spec/values.csv` makes the datasheet's plots from a sign-off run (`pip install .[plots]` for matplotlib), and `klayout -zz -r flow/snapshot.py` renews doc/counter_routed.png after `python3 flow/run.py`.
 
 Run the short benches at the corner crossings, outside CI (about 45 CPU-min):
 
