@@ -132,18 +132,21 @@ def main():
 
     # place the base row from t0 at column 1 to vssa at column 64
     base_y = unit + ROW_GAP
-    _, base = resistor_row(block, rows["XRB"], base_y)
+    base_width, base = resistor_row(block, rows["XRB"], base_y)
     for column in range(1, TAPS, 2):
-        bridge(block, column, column + 1, base_y, base, True, width)
+        bridge(block, column, column + 1, base_y, base, True, base_width)
     for column in range(2, TAPS, 2):
-        bridge(block, column, column + 1, base_y, base, False, width)
-    bridge(block, TAPS, last, base_y, base, False, width)
-    block.box("Metal1", PITCH + 0.02, head_y(0.0, unit, True), PITCH + width - 0.02, head_y(base_y, base, False))
+        bridge(block, column, column + 1, base_y, base, False, base_width)
+    bridge(block, TAPS, last, base_y, base, False, base_width)
+    link = min(width, base_width)
+    block.box("Metal1", PITCH + 0.02, head_y(0.0, unit, True), PITCH + link - 0.02, head_y(base_y, base, False))
 
     # run the taps down to the tree
     level_ys = [-2.5 - LEVEL_PITCH * bit - (TIE_ROOM if bit > 2 else 0.0) for bit in range(BITS)]
     tie_y = level_ys[2] - 3.2
-    inputs = [(index + 1) * PITCH + width / 2 for index in range(TAPS)]
+    # keep the tap wires on the 5 nm grid when the segment width is not
+    tap_offset = round(width / 2 / 0.005) * 0.005
+    inputs = [(index + 1) * PITCH + tap_offset for index in range(TAPS)]
     for index, x in enumerate(inputs):
         start = head_y(0.0, unit, index % 2 == 0)
         block.box("Via1", x - 0.095, start - 0.095, x + 0.095, start + 0.095)
@@ -192,9 +195,10 @@ def main():
     right = last * PITCH + width + 1.0
     block.box("Metal1", strap_left - 0.3, bottom_y, strap_left + 0.3, top_y)
     block.box("Metal1", right - 0.3, bottom_y, right + 0.3, top_y)
-    for y, length, row_top in ((0.0, unit, True), (0.0, unit, False), (base_y, base, True), (base_y, base, False)):
+    for y, length, row_top, row_width in ((0.0, unit, True, width), (0.0, unit, False, width),
+                                          (base_y, base, True, base_width), (base_y, base, False, base_width)):
         centre = head_y(y, length, row_top)
-        block.box("Metal1", strap_left, centre - 0.15, width - 0.02, centre + 0.15)
+        block.box("Metal1", strap_left, centre - 0.15, row_width - 0.02, centre + 0.15)
         block.box("Metal1", last * PITCH + 0.02, centre - 0.15, right, centre + 0.15)
     ptap = block.device("ptap1", w="0.78u", l="0.78u")
     for x in [well_right + 1.0 + 5.0 * step for step in range(int((right - well_right - 2.0) / 5.0) + 1)]:
@@ -204,7 +208,7 @@ def main():
     # label the ports
     block.label("Metal1", "vssa", strap_left, bottom_y + 1.0)
     block.label("Metal1", "vdda", vdda_x, levels[0][0])
-    block.label("Metal1", "top", TAPS * PITCH + width / 2, head_y(0.0, unit, True))
+    block.label("Metal1", "top", TAPS * PITCH + tap_offset, head_y(0.0, unit, True))
     block.label("Metal2", "tap", tap_x, tap_y)
     block.write()
 
