@@ -200,7 +200,9 @@ foreach code 0 63
   set before = $curplot
 * 20 mV steps, because at ss and -40 C every point needs ngspice's transient fallback
 * and 4 mV steps ran past the sign-off's 30 min time-out.
-  dc vpg 0 $&vdd 20m
+* Sweep down from VDDA, where the mirror is off. The first point at pg = 0 found no
+* operating point at ss, bcs, -40 C and code 63, and the sweep stopped there.
+  dc vpg $&vdd 0 -20m
   set dcplot = $curplot
   strcmp unchanged $dcplot $before
   if $unchanged = 0
@@ -220,10 +222,10 @@ foreach code 0 63
   end
   let sweep_points = length(difference)
 
-* A sweep that stopped early keeps only its first points, so count it only when it reached VDDA.
+* A sweep that stopped early keeps only its first points, so count it only when it reached VSSA.
   let sweep_values = "v-sweep"
   let swept_to = sweep_values[sweep_points - 1]
-  if swept_to lt vdd - 0.005
+  if swept_to gt 0.005
     let sweep_points = 0
   end
   echo "code{$code}_sign_changes = $&sign_changes"
