@@ -67,7 +67,7 @@ The model's Monte Carlo (1000 seeded draws at tt) reads a worst trimmed error of
 
 The element bench reads vsense at 27 C as 68.3, 69.5 and 66.8 mV and its current gain at code 0 and 110 C as 0.162, 0.154 and 0.171 at tt, slow_cold and fast_hot (revision 036ccec). The OTA's gate current onto vsense is below 0.001 % of the element current at -40 C.
 
-KAPPA is 1.61e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` on the extracted core with the current level buffer (23.09 counts/K at code 32, fit error 0.066 C). The element's own curvature cancels about half of the rppd's 3.4e-4 per kelvin. The same sweep on revision 036ccec, whose conversion deck shunts every node with 1 TOhm, read 1.595e-4 with a fit error of 0.071 C, which would move the reading by at most 0.014 C at -40 C, so KAPPA was kept.
+KAPPA is 1.40e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` on the extracted core with ladder segments of one length (23.26 counts/K at code 32, fit error 0.066 C). The element's own curvature cancels more than half of the rppd's 3.4e-4 per kelvin. The ladder's base segments had been longer than its unit segments, and with them the same sweep read 1.61e-4.
 
 ## Run time
 

@@ -51,7 +51,7 @@ The counter gives D = N + trim_offset, where N is the number of oscillator edges
     u = D / 25 - 50           (C)
     T = u + KAPPA (u - 30) (u - 90)
 
-KAPPA is 1.61e-4 per kelvin (`KAPPA` in `hibtherm/trim.py`). It was fitted to conversions at code 32 from -40 to 110 C at tt and 1.2 V on the extracted core by the sweep bench, `signoff sim signoff/hibtherm.toml sweep --corner tt`, which printed kappa_per_k 1.608e-4 with a fit error of 0.066 C and 23.09 counts/K at code 32 (recorded in hibtherm/trim.py and doc/design_notes.md). The curvature term is zero at both insertions, so the trim remains a plain slope and offset trim. For example, D = 2125 gives u = 35 C and T = 34.96 C (`hibtherm.trim.temperature_c`).
+KAPPA is 1.40e-4 per kelvin (`KAPPA` in `hibtherm/trim.py`). It was fitted to conversions at code 32 from -40 to 110 C at tt and 1.2 V on the extracted core by the sweep bench, `signoff sim signoff/hibtherm.toml sweep --corner tt`, which printed kappa_per_k 1.4025e-4 with a fit error of 0.066 C and 23.26 counts/K at code 32 (recorded in hibtherm/trim.py and doc/design_notes.md). The curvature term is zero at both insertions, so the trim remains a plain slope and offset trim. For example, D = 2125 gives u = 35 C and T = 34.96 C (`hibtherm.trim.temperature_c`).
 
 After trim one count is about 1/25 C. The worst step of one count over the range is 0.041 C (resolution row below).
 

@@ -173,3 +173,26 @@ With the four parameters of the plan (PTAT slope, resistor temperature coefficie
 ## Dead time above 2 % of the period
 
 The model bench reads the dead time as 2.44 % of the period at tt, 27 C and code 32 (12.1 ns), 2.49 % at slow_cold and 2.69 % at fast_hot, against the 2 % that the comparator was sized for. About 4.7 ns is the comparator's trip delay and 5.4 ns the level buffer's reset stretch, which was lengthened to hold supply_shift at slow_cold. The trimmed residual rows are met with it, because the trim and KAPPA absorb a dead time that drifts linearly. Not fixed, and the dead_time row stays open. A comparator tail cut to one unit of three raised it to 4.22 % in a scratch oscillator run.
+
+Three attempts were made to bring it below 2 %. Each was judged in scratch oscillator runs, which take the model bench's oscillator deck at tt (model_oscillator.sp, with the mirror set to the model's loop current) and swap in the changed comparator and level buffer. They run at 27 and 110 C, at 1.08, 1.2 and 1.32 V, with tt and with ss transistors and wcs passives. Besides the dead time, each run gives the period's change from 1.08 to 1.32 V, because a period that moves with the supply moves the count the same way.
+
+| Design | Dead time, tt, 27 C, 1.2 V | Period change, 27 C, tt / ss | Period change, 110 C, tt / ss |
+|---|---|---|---|
+| As built (3 uA tail, 3.5 fF stretch) | 2.44 % | +0.09 % / -0.09 % | +0.22 % / +0.11 % |
+| 1: stretch MIM cut to 1.5 fF | 2.22 % | +0.09 % / -0.08 % | +0.37 % / +0.37 % |
+| 2: 1 and the input pair halved to 2/0.5 um | 2.10 % | +0.08 % / -0.10 % | +0.41 % / +0.42 % |
+| 3: tail 4.5 uA (1.5 times icmp), 2.2 fF stretch | 1.66 % | +0.14 % / -0.03 % | +0.45 % / +0.42 % |
+
+Attempts 1 and 2 missed the row. Attempt 3 met it, and the model bench gave 1.66 % at tt (`signoff sim signoff/hibtherm.toml model sensor --corner tt`). It still did not stand. With XMP3 cut to 0.4 um, so that its current over the sink keeps the old ratio, the trip delay returned to 4.45 ns and the dead time to 2.15 %. The gain was therefore an earlier trip, not a faster comparator. That offset grows with temperature, and at 110 C and 1.08 V the comparator fired before the ramp reached vref, while the shorter reset left 0.8 to 1.6 mV on the capacitor. The trim bench on attempt 3 (`signoff sim signoff/hibtherm.toml trim --corner tt,slow_cold,fast_hot`) lowered supply_shift at slow_cold from 1.50 to 1.19 C, but the worst residual rose to 1.05, 1.64 and 1.54 C at tt, slow_cold and fast_hot, against 0.96, 1.39 and 1.36 C before. These figures use the KAPPA of 1.21e-4 per kelvin that the sweep bench gave for it. The supply current rose from 12.89 to 14.36 uA against the 15 uA limit. Every cut of the stretch or the trip delay made the period follow the supply more at 110 C, so the design keeps the 3 uA tail and the 3.5 fF stretch. The row stays in signoff/pending at 2.44 %. A faster comparator needs more current into node x or a clamp that keeps x off VDDA between trips, and neither was tried.
+
+## Tap ratio moved with temperature at ff_wcs
+
+The crossings run of revision 5466369 read the ladder's tap ratio at code 0 0.234 % above its design value at ff_wcs, against 0.15 %. Each rppd segment has a head resistance of 35 ohm.um per end with a temperature coefficient of -950 ppm/K, against 170 ppm/K for the body. The base segments were 5.78 um long and the unit segments 4.055 um, so the heads took 4.5 % of a base segment and 6.3 % of a unit segment, and the ratio of base to unit resistance moved with temperature. Every segment now has the unit length (4.065 um). The base segments are narrower instead (1.43 um against 2.005 um), because the head and the body both scale with 1/W, so their shares stay equal. The unit width of 2.005 um lets a base width on the 5 nm grid give the base its share within 0.01 %, where 2 um would have left 0.04 % at code 0. A scratch DC run of the schematic ladder at code 0 read the ratio's change from -40 to 110 C as 0.005 % at tt and 0.026 % at ff with bcs passives, against 0.13 % and 0.17 % before. `signoff run signoff/trim_ladder.toml` then read 0.015, 0.002 and 0.117 % at tt, slow_cold and fast_hot, and ladder_dc at the five crossings 0.003 to 0.106 % (`signoff sim crossings/hibtherm_crossings.toml ladder_dc`). The part left at fast_hot grows with VDDA at 110 C, which points at leakage into the tap path from the switch tree. The shorter base segments carry a larger share of head resistance, so R_tap's temperature coefficient fell a little, and the sweep bench at tt then gave 23.26 counts/K at code 32 and KAPPA 1.40e-4 per kelvin with a fit error of 0.066 C (against 1.61e-4 before), which is now the KAPPA in `hibtherm/trim.py`.
+
+## Loop bench found no operating point at ss_bcs
+
+At ss transistors with bcs passives, -40 C and code 63, the loop bench's open-loop sweep of pg found no operating point at its first point, pg = 0, where the mirror is fully on. Gmin stepping, source stepping and the transient fallback all failed, and ngspice aborted the sweep. The sweep now runs from VDDA down to VSSA, so that it starts with the mirror off and each point starts from the last. It read one sign change at both codes at ss_bcs, and one at every corner and temperature of signoff/hibtherm.toml (`signoff sim crossings/hibtherm_crossings.toml loop --corner ss_bcs`, `signoff sim signoff/hibtherm.toml loop`).
+
+## vsense window at the crossings
+
+element_dc feeds the element from VDDA through 2.8 MOhm, so its current follows the supply, and at three crossings vsense/UT fell outside the 2.55 to 2.78 window of signoff/ptat_element.toml. One attempt fed the element as the mirror does instead, 0.2 uA at 27 C and proportional to absolute temperature. vsense/UT then read 2.544 to 2.797 over the five crossings and the three sign-off corners, and missed the window at slow_cold and fast_hot as well (`signoff sim signoff/ptat_element.toml element_dc` with the changed deck). The spread is the element's own, because vsense does not pass through zero at 0 K (8.4 mV at tt) and rises with its current. The window was set with the VDDA feed, so the bench was left as it is, and the case stays in signoff/pending. Narrowing the element's spread needs the element redrawn at a longer L or a lower current gain, which was not tried.
