@@ -42,6 +42,11 @@ Cosc osc_out 0 10f
 * point alone would hold the oscillator at its balanced DC point.
 .ic v(xsensor.iosc)=0
 
+* Give every node 1 TOhm to ground, as the conversion deck does. Without it the operating
+* point at ss with bcs passives and -40 C failed every stepping method and the transient
+* fallback. It adds 0.5 pA to the 1 uA that charges the capacitor.
+.options rshunt=1e12
+
 * reference clock, reset and start
 Vclk clk_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fref - tedge} {1/fref})
 Rclk clk_src clk_pin 2k

@@ -196,3 +196,7 @@ At ss transistors with bcs passives, -40 C and code 63, the loop bench's open-lo
 ## vsense window at the crossings
 
 element_dc feeds the element from VDDA through 2.8 MOhm, so its current follows the supply, and at three crossings vsense/UT fell outside the 2.55 to 2.78 window of signoff/ptat_element.toml. One attempt fed the element as the mirror does instead, 0.2 uA at 27 C and proportional to absolute temperature. vsense/UT then read 2.544 to 2.797 over the five crossings and the three sign-off corners, and missed the window at slow_cold and fast_hot as well (`signoff sim signoff/ptat_element.toml element_dc` with the changed deck). The spread is the element's own, because vsense does not pass through zero at 0 K (8.4 mV at tt) and rises with its current. The window was set with the VDDA feed, so the bench was left as it is, and the case stays in signoff/pending. Narrowing the element's spread needs the element redrawn at a longer L or a lower current gain, which was not tried.
+
+## Sensor bench found no operating point at ss_bcs
+
+In the second crossings run, with the equal-length ladder, the sensor bench at ss_bcs (-40 C) failed its operating point in gmin stepping, source stepping and the transient fallback, so conversion had no value there. The conversion deck had met the same failure on mismatch samples at -40 C and was mended by giving every node 1 TOhm to ground. The sensor deck now does the same. It then converted at all five crossings with a count error of -0.32 to 0.87 (`signoff sim crossings/hibtherm_crossings.toml sensor`), and at tt, slow_cold and fast_hot it gave the same counts as before, with errors of -0.37, 0.09 and 0.60 and 12.89 uA at tt (`signoff sim signoff/hibtherm.toml sensor`).
