@@ -199,4 +199,4 @@ element_dc feeds the element from VDDA through 2.8 MOhm, so its current follows 
 
 ## Sensor bench found no operating point at ss_bcs
 
-In the second crossings run, with the equal-length ladder, the sensor bench at ss_bcs (-40 C) failed its operating point in gmin stepping, source stepping and the transient fallback, so conversion had no value there. The conversion deck had met the same failure on mismatch samples at -40 C and was mended by giving every node 1 TOhm to ground. The sensor deck now does the same. It then converted at all five crossings with a count error of -0.32 to 0.87 (`signoff sim crossings/hibtherm_crossings.toml sensor`), and at tt, slow_cold and fast_hot it gave the same counts as before, with errors of -0.37, 0.09 and 0.60 and 12.89 uA at tt (`signoff sim signoff/hibtherm.toml sensor`).
+In the second crossings run, with the equal-length ladder, the sensor bench at ss_bcs (-40 C) failed its operating point in gmin stepping, source stepping and the transient fallback, so conversion had no value there. The conversion deck had met the same failure on mismatch samples at -40 C and was mended by giving every node 1 TOhm to ground. The sensor deck now does the same. It then converted at all five crossings with a count error of -0.32 to 0.87 (`signoff sim crossings/hibtherm_crossings.toml sensor`), and at tt, slow_cold and fast_hot it gave count errors of -0.37, 0.09 and 0.60 (-0.36, 0.11 and 0.60 in the CI run of revision 036ccec) and 12.89 uA at tt (`signoff sim signoff/hibtherm.toml sensor`).
