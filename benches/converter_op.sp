@@ -1,5 +1,4 @@
 hibtherm converter operating point at slope codes 0, 32 and 63
-.include $ROOT/spice/relax_osc.sp
 
 .param code=32
 .csparam vdd={vdd}
@@ -39,10 +38,14 @@ Vota iota_m iota 0
 Vosc iosc_m iosc 0
 Vcmp icmp_m icmp 0
 
-* oscillator load on its own ammeter
+* oscillator leg held at the top of its ramp, the comparator on its own ammeter
+* The free oscillator rests at its balanced point in an operating point, a loop of high
+* gain through the comparator, the level buffer and the reset switch. At slow_cold, -40 C
+* and code 32 that point failed every stepping method and the transient fallback. The top
+* of the ramp is where the oscillator leg has the least headroom.
+Vramp iosc 0 0.5
 Vosc_supply vdda vdda_osc 0
-Xoscillator vdda_osc 0 iosc icmp vref osc_out relax_osc
-Cpin osc_out 0 10f
+Xcomparator vdda_osc 0 iosc vref trip icmp comparator
 
 * wire load estimates of hibtherm_analog
 Cw_vsense vsense 0 5f
@@ -80,13 +83,11 @@ foreach code 0 32 63
   echo "slope code $code"
   let cases = cases + 1
 
-* set the code bits, each from its own source
-  let bits = $code
-  foreach bit 0 1 2 3 4 5
-    let level = vdd * (floor(bits / 2) * 2 ne bits)
-    alter vs$bit dc = $&level
-    let bits = floor(bits / 2)
-  end
+* set the code and start from a reset circuit
+* At slow_cold and -40 C the operating point at code 32 that followed the one at code 0
+* failed every stepping method and the transient fallback.
+  alterparam code = $code
+  reset
 
   set before = $curplot
   op
@@ -134,8 +135,8 @@ foreach code 0 32 63
   end
 
 * branch currents
-* The oscillator rests at its balanced point, where the level buffer conducts, so its supply
-* current here is not the average while converting. The sensor bench measures that average.
+* The oscillator's supply current here is the comparator's alone, not the average while
+* converting. The sensor bench measures that average.
   let iloop_ua = i(vloop) * 1e6
   let ielem_ua = i(velem) * 1e6
   let iota_ua = i(vota) * 1e6

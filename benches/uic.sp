@@ -1,5 +1,4 @@
 hibtherm converter settling from pg at VSSA, slope codes 0 and 63
-.include $ROOT/spice/relax_osc.sp
 
 * supply, enable and reference
 Vdd vdda 0 {vdd}
@@ -31,9 +30,17 @@ Xstartup vdda 0 en pg top vi_startup
 Xmirror vdda 0 pg top_m iosc icmp iota ielem pmos_mirror
 Vladder top_m top 0
 
-* oscillator load
-Xoscillator vdda 0 iosc icmp vref osc_out relax_osc
+* oscillator load, held in reset from the bench, as in the loop bench
+* With the free oscillator, the operating point at slow_cold, -40 C and code 0 ended in NaN
+* at its balanced point, and the uic transient at tt and -40 C stopped at 8.2 us on
+* "timestep too small" at node en. The loop's settling does not depend on the ramp.
+Xcomparator vdda 0 iosc vref trip icmp comparator
+Xbuffer vdda 0 trip osc_out reset_free icmp level_buffer
+Xcore 0 iosc reset osc_core
+Vreset reset_src 0 {vdd}
+Rreset reset_src reset 1k
 Cpin osc_out 0 10f
+Cfree reset_free 0 10f
 
 * wire load estimates of hibtherm_analog
 Cw_vsense vsense 0 5f

@@ -95,7 +95,7 @@ Run the count model at one corner, the counter's logic bench (Icarus) and its Op
 
 The model bench writes parameters.json and model_transfer.csv into its run folder, and `hibtherm-model PARAMETERS.json` (or `python3 -m hibtherm.model`) prints the model's trimmed transfer from such a file. `python3 tools/datasheet_plots.py build/signoff/hibtherm/spec/values.csv` makes the datasheet's plots from a sign-off run (`pip install .[plots]` for matplotlib), and `klayout -zz -r flow/snapshot.py` renews doc/counter_routed.png after `python3 flow/run.py`.
 
-Run the short benches at the corner crossings, outside CI (about 45 CPU-min):
+Run the short benches at the corner crossings, outside CI (about 25 CPU-min):
 
     make crossings
 

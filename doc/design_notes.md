@@ -200,3 +200,7 @@ element_dc feeds the element from VDDA through 2.8 MOhm, so its current follows 
 ## Sensor bench found no operating point at ss_bcs
 
 In the second crossings run, with the equal-length ladder, the sensor bench at ss_bcs (-40 C) failed its operating point in gmin stepping, source stepping and the transient fallback, so conversion had no value there. The conversion deck had met the same failure on mismatch samples at -40 C and was mended by giving every node 1 TOhm to ground. The sensor deck now does the same. It then converted at all five crossings with a count error of -0.32 to 0.87 (`signoff sim crossings/hibtherm_crossings.toml sensor`), and at tt, slow_cold and fast_hot it gave count errors of -0.37, 0.09 and 0.60 (-0.36, 0.11 and 0.60 in the CI run of revision 036ccec) and 12.89 uA at tt (`signoff sim signoff/hibtherm.toml sensor`).
+
+## Operating points at the oscillator's balanced point, again
+
+In the CI run of revision de7a6e4, with the equal-length ladder, converter_op at slow_cold failed its operating point at code 32 (every stepping method and the transient fallback), and the uic bench gave no figure at slow_cold and -40 C, where the operating point at code 0 ended with every node NaN, nor at tt and -40 C, where the transient stopped at 8.2 us on "timestep too small" at node en. Both decks still carried the free oscillator, whose balanced dc point is the loop of high gain described above. A reset before each of converter_op's operating points did not help. converter_op now holds the oscillator leg at the top of its ramp (0.5 V), where that leg has the least headroom, with the comparator on it as the icmp load, and the uic bench holds the oscillator in reset from the bench, as the loop bench does. converter_op then read 143.4, 67.8 and 16.1 mV of headroom at tt, slow_cold and fast_hot, against 143, 68 and 16 mV with the free oscillator in the CI run of revision 036ccec (`signoff sim signoff/hibtherm.toml converter_op`). The uic bench read at most 0.040 % at every corner and temperature, as before, and took 1.7 CPU-min for all nine runs (`signoff sim signoff/hibtherm.toml uic`).
