@@ -1,5 +1,4 @@
 hibtherm PTAT element in the closed converter loop, -40 to 110 C
-.include $ROOT/spice/relax_osc.sp
 
 .param code=32
 .param vinject=0 iinject=0
@@ -37,9 +36,16 @@ Xstartup vdda 0 en pg top vi_startup
 Xmirror vdda 0 pg top_m iosc icmp iota ielem pmos_mirror
 Val top_m top 0
 
-* load iosc and icmp with the oscillator
-Xoscillator vdda 0 iosc icmp vref osc_out relax_osc
+* load iosc and icmp with the oscillator, held in reset from the bench as in the loop bench
+* With the free oscillator at its balanced point, the operating points at slow_cold needed
+* ngspice's transient fallback, and the bench took 246 s there against 15 s elsewhere.
+Xcomparator vdda 0 iosc vref trip icmp comparator
+Xbuffer vdda 0 trip osc_out reset_free icmp level_buffer
+Xcore 0 iosc reset osc_core
+Vreset reset_src 0 {vdd}
+Rreset reset_src reset 1k
 Cosc osc_out 0 10f
+Cfree reset_free 0 10f
 
 * add the wire load estimates of hibtherm_analog
 Cw_vsense vsense 0 5f

@@ -30,21 +30,21 @@ The drawn blocks' DRC, LVS and rows come from `signoff run signoff/CELL.toml` in
 
 ## Results
 
-The whole-circuit rows are judged on the extracted core (ptat_element, vi_ota, trim_ladder and pmos_mirror) with the other blocks on the schematic, which the sign-off's table calls "on the schematic" for that reason. Every figure here comes from CI's `signoff run signoff/hibtherm.toml` in a fresh clone (`.ci/run`) of revision 036ccec, which ended in SIGNOFF OPEN with only dead_time open.
+The whole-circuit rows are judged on the extracted core (ptat_element, vi_ota, trim_ladder and pmos_mirror) with the other blocks on the schematic, which the sign-off's table calls "on the schematic" for that reason. Every figure here comes from CI's `signoff run signoff/hibtherm.toml` in a fresh clone (`.ci/run`) of revision f9a37ae, which ended in SIGNOFF OPEN with only dead_time open.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | conversion_typical, count at 27 C, mid codes | 6554 to 9830 | 8192 | not judged | not judged | sensor |
-| conversion, counter minus f × window | at most 1 count | -0.36 | 0.11 | 0.60 | sensor |
+| conversion, counter minus f × window | at most 1 count | -0.37 | 0.09 | 0.60 | sensor |
 | supply_current | below 15 uA | 12.89 uA | not judged | not judged | sensor |
-| residual after trim | 2.5 C | 0.96 C (code 25) | 1.39 C (code 10) | 1.36 C (code 43) | trim |
-| supply_shift at 27 C | 2.0 C | 0.59 C | 1.50 C | 0.24 C | trim |
-| resolution | 0.1 C | 0.041 C | 0.041 C | 0.040 C | trim |
-| residual_mismatch, 20 samples | 3.0 C | 0.15 to 1.08 C, codes 20 to 29 | not judged | not judged | trim_mc |
-| phase_margin at -40, 27 and 110 C | 55 deg | 100.5 to 101.7 | 106.0 to 106.4 | 95.2 to 97.1 | loop |
-| startup at -40 and 110 C | 20 us | 0.023 and 0.035 us | 0.128 and 0.054 us | 0.015 and 0.023 us | startup |
+| residual after trim | 2.5 C | 0.54 C (code 25) | 1.55 C (code 11) | 1.08 C (code 44) | trim |
+| supply_shift at 27 C | 2.0 C | 0.59 C | 1.47 C | 0.28 C | trim |
+| resolution | 0.1 C | 0.040 C | 0.041 C | 0.040 C | trim |
+| residual_mismatch, 20 samples | 3.0 C | 0.16 to 1.20 C, codes 21 to 30 | not judged | not judged | trim_mc |
+| phase_margin at -40, 27 and 110 C | 55 deg | 100.5 to 101.8 | 106.1 to 106.4 | 95.3 to 97.2 | loop |
+| startup at -40 and 110 C | 20 us | 0.023 and 0.035 us | 0.128 and 0.054 us | 0.015 and 0.024 us | startup |
 | model_agreement, model count at 27 C against its own conversion | 1 % | 0.007 % | 0.013 % | 0.061 % | model |
-| model_mismatch (stretch), from the model | 1.0 C | 0.65 C | not judged | not judged | model |
+| model_mismatch (stretch), from the model | 1.0 C | 0.55 C | not judged | not judged | model |
 | logic_bench and logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | not judged | not judged | logic |
 | logic_setup, logic_hold, logic_routing | 0 ns, 0 ns, 0 violations | 197.73 ns, 0.093 ns, 0 | not judged | not judged | flow |
 
@@ -52,28 +52,28 @@ The project's own rows hold the review's checks:
 
 | Row | Bound | Figures |
 |---|---|---|
-| count_convergence, count shift from reltol 1e-4 to 1e-5 | 1 count | 0.08 at tt |
+| count_convergence, count shift from reltol 1e-4 to 1e-5 | 1 count | 0.09 at tt |
 | operating_point and ladder_current (DR-1) at tt | 1 mV, 1 % | 0.57 mV, 0.84 % |
 | mirror_headroom, least Vsd above 4 UT + 50 mV | 0 mV | 143, 68 and 16 mV at tt, slow_cold and fast_hot |
 | one_state, sign changes of v(tap) - v(vsense) | exactly 1 | 1 at every corner and temperature |
 | uic_settling, ladder current 7 to 10 us after a uic start | 1 % | at most 0.040 % (uic bench) |
-| follower_margin, the element's follower loop | 55 deg | 87.0, 88.3 and 85.7 deg |
+| follower_margin, the element's follower loop | 55 deg | 87.0, 88.3 and 85.8 deg |
 | element_current after start-up | 100 nA | at least 142.6 nA |
-| trim_code and trim_code_mismatch | 4 to 59 | 25, 10 and 43; 20 to 29 under mismatch |
-| trim_prediction, measured minus predicted count | 1 count | at most 0.38 |
+| trim_code and trim_code_mismatch | 4 to 59 | 25, 11 and 44; 21 to 30 under mismatch |
+| trim_prediction, measured minus predicted count | 1 count | at most 0.61 |
 | dead_time, share of the period at 27 C (model bench) | 2 % | 2.44 % at tt, open (2.49 and 2.69 % at slow_cold and fast_hot, printed) |
 
-The model's Monte Carlo (1000 seeded draws at tt) reads a worst trimmed error of 0.65 C with a standard deviation of 0.12 C, against 0.24 C over the 20 transistor samples, so the model's mismatch spread is about half as wide as that of the transistors. Its count noise estimate, from .noise of the element, the OTA and the mirror referred to the 4096-cycle window, is 9.3 counts rms (0.40 C) at tt, and is an estimate, not a measured figure.
+The model's Monte Carlo (1000 seeded draws at tt) reads a worst trimmed error of 0.55 C with a standard deviation of 0.11 C, against 0.26 C over the 20 transistor samples, so the model's mismatch spread is less than half as wide as that of the transistors. Its count noise estimate, from .noise of the element, the OTA and the mirror referred to the 4096-cycle window, is 9.3 counts rms (0.39 C) at tt, and is an estimate, not a measured figure.
 
-The element bench reads vsense at 27 C as 68.3, 69.5 and 66.8 mV and its current gain at code 0 and 110 C as 0.162, 0.154 and 0.171 at tt, slow_cold and fast_hot (revision 036ccec). The OTA's gate current onto vsense is below 0.001 % of the element current at -40 C.
+The element bench reads vsense at 27 C as 68.3, 69.5 and 66.8 mV and its current gain at code 0 and 110 C as 0.162, 0.154 and 0.171 at tt, slow_cold and fast_hot (revision f9a37ae). The OTA's gate current onto vsense is below 0.001 % of the element current at -40 C.
 
 KAPPA is 1.40e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` on the extracted core with ladder segments of one length (23.26 counts/K at code 32, fit error 0.066 C). The element's own curvature cancels more than half of the rppd's 3.4e-4 per kelvin. The ladder's base segments had been longer than its unit segments, and with them the same sweep read 1.61e-4.
 
 ## Run time
 
-One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 22 s of CPU at tt, 27 C and code 32 on the reduced extracted core when it runs alone (scratch run of the trim bench's conversion deck), against the plan's 20 s. More than half of it goes to the ladder's tap tree. In CI, with eight jobs at once, the trim bench printed 38 to 40 s as its longest conversion at each corner and trim_mc 28 to 44 s (revision 036ccec).
+One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 22 s of CPU at tt, 27 C and code 32 on the reduced extracted core when it runs alone (scratch run of the trim bench's conversion deck), against the plan's 20 s. More than half of it goes to the ladder's tap tree. In CI, with eight jobs at once, the trim bench printed 28 to 36 s as its longest conversion at each corner and trim_mc 26.5 to 39 s (revision f9a37ae).
 
-`.ci/run` on revision 036ccec in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm (dead_time open) and SIGNOFF PASS for the four drawn blocks, in 31 min 2 s of wall time and 202 min of CPU (user) on 8 cores. That is above the aim of 30 min and the budget of about 150 CPU-min. The sweep bench ran beside it for the first 7 min on one core. The longest benches are the trim bench at each corner (14 to 15 min of wall time and about the same CPU each) and trim_mc (20 samples of 4.5 to 6 min each, about 104 min in all). The model bench takes 71 to 79 s of CPU per corner and the flow about 2 CPU-min. On a 2-core machine expect about 105 min.
+`.ci/run` on revision f9a37ae in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm (dead_time open) and SIGNOFF PASS for the four drawn blocks, in 25 min 1 s of wall time and 159 min of CPU (user, and 0.5 min of system) on 8 cores. That is within the aim of 30 min and about 9 CPU-min above the budget of about 150 CPU-min. The longest benches are the trim bench at each corner (11 to 12 min of wall time each, one thread) and trim_mc (20 samples of 4.3 to 5.6 min each, 88 min in all). The startup bench takes 104 to 126 s a run, the sensor bench 76 to 138 s, the model bench 55 to 69 s a corner and the flow about 2 CPU-min. The sweep bench is not run by CI, because no row uses it. On a 2-core machine expect about 80 min.
 
 ## Set-up
 

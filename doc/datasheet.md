@@ -37,7 +37,7 @@ The analog top (hibtherm_analog) and the counter together form the macro.
 | Junction temperature | -40 to 110 C |
 | clk_ref | 1 MHz |
 | vref | 0.5 V from the on-chip reference |
-| Analog supply current | below 15 uA at typical, 1.2 V and 27 C (12.89 uA in the CI run of revision 036ccec) |
+| Analog supply current | below 15 uA at typical, 1.2 V and 27 C (12.89 uA in the CI run of revision f9a37ae) |
 | Trim insertions | 30 and 90 C at 1.2 V |
 
 The count is proportional to the window, so clk_ref must have the same frequency in your system as on the tester.
@@ -115,7 +115,7 @@ On any of the errors below the command prints `hibtherm.trim: error:` and the ca
 
 ## Results
 
-The rows are the specification's limits (signoff/hibtherm.limits.toml) followed by the project's own rows (signoff/hibtherm.toml), judged by `signoff run signoff/hibtherm.toml` in CI at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 110 C, bcs). A row limited to tt reads "not judged" at the other corners. Every figure below comes from the CI run of revision 036ccec (`.ci/run` in a fresh clone), which ended in SIGNOFF OPEN with only dead_time open.
+The rows are the specification's limits (signoff/hibtherm.limits.toml) followed by the project's own rows (signoff/hibtherm.toml), judged by `signoff run signoff/hibtherm.toml` in CI at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 110 C, bcs). A row limited to tt reads "not judged" at the other corners. Every figure below comes from the CI run of revision f9a37ae (`.ci/run` in a fresh clone), which ended in SIGNOFF OPEN with only dead_time open.
 
 The netlist column says what was simulated. "Extracted core" means ptat_element, vi_ota, trim_ladder and pmos_mirror from their extracted layouts, with vi_startup, comparator, osc_core and level_buffer on the schematic with estimated wire loads. The sign-off's own table calls these rows "on the schematic" because of the blocks that are not drawn.
 
@@ -123,17 +123,17 @@ The netlist column says what was simulated. "Extracted core" means ptat_element,
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| residual, trimmed error over -40 to 110 C at 1.08, 1.2 and 1.32 V | within ±2.5 C | 0.96 C (code 25) | 1.39 C (code 10) | 1.36 C (code 43) | extracted core |
-| residual_mismatch, 20 samples at 1.2 V | within ±3.0 C | 0.15 to 1.08 C | not judged | not judged | extracted core |
-| supply_shift, 1.08 to 1.32 V at 27 C | below 2.0 C | 0.59 C | 1.50 C | 0.24 C | extracted core |
+| residual, trimmed error over -40 to 110 C at 1.08, 1.2 and 1.32 V | within ±2.5 C | 0.54 C (code 25) | 1.55 C (code 11) | 1.08 C (code 44) | extracted core |
+| residual_mismatch, 20 samples at 1.2 V | within ±3.0 C | 0.16 to 1.20 C | not judged | not judged | extracted core |
+| supply_shift, 1.08 to 1.32 V at 27 C | below 2.0 C | 0.59 C | 1.47 C | 0.28 C | extracted core |
 | supply_current at 1.2 V and 27 C | below 15 uA | 12.89 uA | not judged | not judged | extracted core |
-| resolution, worst step of one count | finer than 0.1 C per count | 0.0407 C | 0.0406 C | 0.0399 C | extracted core |
-| phase_margin of the OTA loop, worst over -40, 27 and 110 C | at least 55 deg | 100.5 deg | 106.0 deg | 95.2 deg | extracted core |
-| startup, worst over -40 and 110 C | within 20 us of enable | 0.035 us | 0.128 us | 0.023 us | extracted core |
+| resolution, worst step of one count | finer than 0.1 C per count | 0.0404 C | 0.0406 C | 0.0401 C | extracted core |
+| phase_margin of the OTA loop, worst over -40, 27 and 110 C | at least 55 deg | 100.5 deg | 106.1 deg | 95.3 deg | extracted core |
+| startup, worst over -40 and 110 C | within 20 us of enable | 0.035 us | 0.128 us | 0.024 us | extracted core |
 | conversion_typical, count at 27 C, mid codes | 6554 to 9830 counts | 8192 | not judged | not judged | extracted core |
-| conversion, counter minus f × window, raw window counts | at most 1 count | -0.36 | 0.11 | 0.60 | extracted core |
+| conversion, counter minus f × window, raw window counts | at most 1 count | -0.37 | 0.09 | 0.60 | extracted core |
 | model_agreement, model count at 27 C against the transistors | within 1 % | 0.007 % | 0.013 % | 0.061 % | model against extracted core |
-| model_mismatch (stretch), trimmed error under mismatch | within ±1.0 C | 0.65 C | not judged | not judged | model |
+| model_mismatch (stretch), trimmed error under mismatch | within ±1.0 C | 0.55 C | not judged | not judged | model |
 | logic_bench, self-checking bench failures | 0 | 0 | not judged | not judged | RTL in Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 | not judged | not judged | RTL in Icarus |
 | logic_setup, worst setup slack, slow and fast Liberty corners with a 5 % derate | at least 0 ns | 197.73 ns | not judged | not judged | routed counter (OpenROAD) |
@@ -144,36 +144,36 @@ The netlist column says what was simulated. "Extracted core" means ptat_element,
 
 | Row | Limit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| count_convergence, count shift from reltol 1e-4 to 1e-5 | at most 1 count | 0.08 | not judged | not judged | extracted core |
+| count_convergence, count shift from reltol 1e-4 to 1e-5 | at most 1 count | 0.09 | not judged | not judged | extracted core |
 | operating_point, worst tap to vsense error | at most 1 mV | 0.57 mV | not judged | not judged | extracted core |
 | ladder_current, worst error against vsense/R_tap | at most 1 % | 0.84 % | not judged | not judged | extracted core |
 | mirror_headroom, least Vsd above 4 UT + 50 mV | at least 0 mV | 143 mV | 68 mV | 16 mV | extracted core |
 | one_state, sign changes of v(tap) - v(vsense) | exactly 1 | 1 | 1 | 1 | extracted core |
-| uic_settling, ladder current after a uic start | at most 1 % | 0.005 % | 0.040 % | 0.004 % | extracted core |
-| follower_margin, the element's follower loop | at least 55 deg | 87.0 deg | 88.3 deg | 85.7 deg | extracted core |
-| element_current, least after start-up at -40 and 110 C | at least 100 nA | 150.2 nA | 142.6 nA | 154.0 nA | extracted core |
-| trim_code, chosen slope code | 4 to 59 | 25 | 10 | 43 | extracted core |
-| trim_code_mismatch, chosen code of each sample | 4 to 59 | 20 to 29 | not judged | not judged | extracted core |
-| trim_prediction, measured minus predicted count | at most 1 count | 0.33 | 0.38 | 0.18 | extracted core |
+| uic_settling, ladder current after a uic start | at most 1 % | 0.004 % | 0.040 % | 0.003 % | extracted core |
+| follower_margin, the element's follower loop | at least 55 deg | 87.0 deg | 88.3 deg | 85.8 deg | extracted core |
+| element_current, least after start-up at -40 and 110 C | at least 100 nA | 150.0 nA | 142.6 nA | 153.6 nA | extracted core |
+| trim_code, chosen slope code | 4 to 59 | 25 | 11 | 44 | extracted core |
+| trim_code_mismatch, chosen code of each sample | 4 to 59 | 21 to 30 | not judged | not judged | extracted core |
+| trim_prediction, measured minus predicted count | at most 1 count | 0.61 | 0.16 | 0.30 | extracted core |
 | dead_time, dead time as a share of the period at 27 C | at most 2 % | 2.44 %, not met | 2.49 %, printed | 2.69 %, printed | extracted core |
 
 ### Count against temperature
 
 ![Count against temperature at each corner](datasheet_count.png)
 
-The untrimmed count N at 1.2 V and each corner's chosen slope code, from the trim bench's conversions (dots, extracted core) and from the model's transfer at the code that the model's own trim picks (lines), both from the CI run of revision 036ccec.
+The untrimmed count N at 1.2 V and each corner's chosen slope code, from the trim bench's conversions (dots, extracted core) and from the model's transfer at the code that the model's own trim picks (lines), both from the CI run of revision f9a37ae.
 
 ### Trimmed error
 
 ![Trimmed error against temperature at each corner and supply](datasheet_error.png)
 
-The error of the trimmed reading against the true junction temperature, from the trim bench's error figures at each corner and supply (CI run of revision 036ccec, extracted core). The lines at ±2.5 C are the residual limit. The worst point is slow_cold at -40 C and 1.32 V (+1.39 C), where the element's own curvature and the supply shift add.
+The error of the trimmed reading against the true junction temperature, from the trim bench's error figures at each corner and supply (CI run of revision f9a37ae, extracted core). The lines at ±2.5 C are the residual limit. The worst point is slow_cold at -40 C and 1.32 V (+1.55 C), where the element's own curvature and the supply shift add.
 
 ### Mismatch
 
 ![Residual and slope code over the mismatch samples](datasheet_mismatch.png)
 
-Each mismatch sample at tt and 1.2 V is trimmed on its own. The 20 samples read a residual of 0.15 to 1.08 C (mean 0.55 C, standard deviation 0.24 C) at slope codes 20 to 29, against the ±3.0 C limit. The model's Monte Carlo of 1000 seeded draws at tt reads a worst residual of 0.65 C (mean 0.25 C, standard deviation 0.12 C) at codes 15 to 33. The model's spread is therefore about half as wide as that of the transistors. In the model every mismatch term acts almost linearly in temperature, so the trim removes it, while on transistors the element's curvature also moves with its current and with the draw. Treat the model's figure as a lower bound and the transistor samples as the design figure.
+Each mismatch sample at tt and 1.2 V is trimmed on its own. The 20 samples read a residual of 0.16 to 1.20 C (mean 0.59 C, standard deviation 0.26 C) at slope codes 21 to 30, against the ±3.0 C limit. The model's Monte Carlo of 1000 seeded draws at tt reads a worst residual of 0.55 C (mean 0.23 C, standard deviation 0.11 C) at codes 16 to 33. The model's spread is therefore less than half as wide as that of the transistors. In the model every mismatch term acts almost linearly in temperature, so the trim removes it, while on transistors the element's curvature also moves with its current and with the draw. Treat the model's figure as a lower bound and the transistor samples as the design figure.
 
 Mismatch that acts linearly in temperature (the OTA offset, mirror and element threshold) is removed by the trim along with the corner's own slope and offset.
 
@@ -183,15 +183,15 @@ The Python model (`hibtherm/model.py`, described in doc/model.md) predicts the c
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Transistor count at 27 C, code 32 | 8238.7 | 6956.7 | 9868.6 |
-| Model count | 8239.3 | 6957.6 | 9862.6 |
+| Transistor count at 27 C, code 32 | 8239.4 | 6966.5 | 9853.3 |
+| Model count | 8240.0 | 6967.4 | 9847.3 |
 | count_error_pct, model against transistors | 0.007 % | 0.013 % | 0.061 % |
-| residual_model_c, trimmed error of the nominal model | 0.11 C | 0.38 C | 0.23 C |
+| residual_model_c, trimmed error of the nominal model | 0.26 C | 0.51 C | 0.48 C |
 | dead_time_pct, dead time as a share of the period at 27 C | 2.44 % | 2.49 % | 2.69 % |
-| mc_residual_c, trimmed error under mismatch from the model | 0.65 C | not judged | 0.59 C |
-| Count noise estimate, from .noise of the element, the OTA and the mirror | 9.3 counts rms (0.40 C) | 8.0 counts rms (0.40 C) | 11.0 counts rms (0.39 C) |
+| mc_residual_c, trimmed error under mismatch from the model | 0.55 C | 1.17 C, printed | 0.57 C, printed |
+| Count noise estimate, from .noise of the element, the OTA and the mirror | 9.3 counts rms (0.39 C) | 8.0 counts rms (0.40 C) | 10.9 counts rms (0.39 C) |
 
-All figures are from the model bench in the CI run of revision 036ccec. The nominal model leaves out the element's own curvature and the supply range, so its residual is well below the trim bench's (0.96, 1.39 and 1.36 C).
+All figures are from the model bench in the CI run of revision f9a37ae. The nominal model leaves out the element's own curvature and the supply range, so its residual is below the trim bench's (0.54, 1.55 and 1.08 C). At slow_cold the model's own trim picks codes 1 to 17 over its mismatch draws, so a slow part with an unlucky draw can reach the bottom of the ladder. Mismatch on transistors is run at tt only.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the count noise is an estimate from .noise, referred to the count over the 4096-cycle window, and is not a measured figure. The estimate is mostly flicker noise of the OTA's input pair (about two thirds at tt) and of the mirror (about one third).
 
@@ -210,6 +210,6 @@ The crossing item comes from `make crossings`, described in doc/crossings.md.
 
 `tools/datasheet_plots.py` makes the PNG files in doc/ from a sign-off run and says which it made and which it could not:
 
-    python3 tools/datasheet_plots.py build/signoff/hibtherm/spec/values.csv --run "CI run of revision 036ccec" [--transfer tt=PATH ...]
+    python3 tools/datasheet_plots.py build/signoff/hibtherm/spec/values.csv --run "CI run of revision f9a37ae" [--transfer tt=PATH ...]
 
 It reads the corners and slope codes from values.csv, the trim bench's count and error figures and the trim_mc samples from the bench logs beside it, and each corner's model transfer record (a CSV file with the columns temp_c and count) from `--transfer`. It needs matplotlib (`pip install .[plots]`).

@@ -203,4 +203,4 @@ In the second crossings run, with the equal-length ladder, the sensor bench at s
 
 ## Operating points at the oscillator's balanced point, again
 
-In the CI run of revision de7a6e4, with the equal-length ladder, converter_op at slow_cold failed its operating point at code 32 (every stepping method and the transient fallback), and the uic bench gave no figure at slow_cold and -40 C, where the operating point at code 0 ended with every node NaN, nor at tt and -40 C, where the transient stopped at 8.2 us on "timestep too small" at node en. Both decks still carried the free oscillator, whose balanced dc point is the loop of high gain described above. A reset before each of converter_op's operating points did not help. converter_op now holds the oscillator leg at the top of its ramp (0.5 V), where that leg has the least headroom, with the comparator on it as the icmp load, and the uic bench holds the oscillator in reset from the bench, as the loop bench does. converter_op then read 143.4, 67.8 and 16.1 mV of headroom at tt, slow_cold and fast_hot, against 143, 68 and 16 mV with the free oscillator in the CI run of revision 036ccec (`signoff sim signoff/hibtherm.toml converter_op`). The uic bench read at most 0.040 % at every corner and temperature, as before, and took 1.7 CPU-min for all nine runs (`signoff sim signoff/hibtherm.toml uic`).
+In the CI run of revision de7a6e4, with the equal-length ladder, converter_op at slow_cold failed its operating point at code 32 (every stepping method and the transient fallback), and the uic bench gave no figure at slow_cold and -40 C, where the operating point at code 0 ended with every node NaN, nor at tt and -40 C, where the transient stopped at 8.2 us on "timestep too small" at node en. Both decks still carried the free oscillator, whose balanced dc point is the loop of high gain described above. A reset before each of converter_op's operating points did not help. converter_op now holds the oscillator leg at the top of its ramp (0.5 V), where that leg has the least headroom, with the comparator on it as the icmp load, and the uic bench holds the oscillator in reset from the bench, as the loop bench does. converter_op then read 143.4, 67.8 and 16.1 mV of headroom at tt, slow_cold and fast_hot, against 143, 68 and 16 mV with the free oscillator in the CI run of revision 036ccec (`signoff sim signoff/hibtherm.toml converter_op`). The uic bench read at most 0.040 % at every corner and temperature, as before, and took 1.7 CPU-min for all nine runs (`signoff sim signoff/hibtherm.toml uic`). In the CI run of revision f9a37ae the element bench, which also carried the free oscillator, needed the transient fallback at slow_cold and took 246 s there against 15 s at the other corners. It now holds the oscillator in reset as well, and printed the same vsense, current gain and follower margins to the last digit shown (68.256, 69.503 and 66.821 mV at 27 C, margins 86.98, 88.26 and 85.75 deg) in 30 s of CPU for the three corners (`signoff sim signoff/hibtherm.toml element`).

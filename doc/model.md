@@ -40,23 +40,23 @@ It writes `parameters.json` and `model_transfer.csv` into its run folder (`build
 
 ## Results
 
-The figures below come from `signoff sim signoff/hibtherm.toml model --corner CORNER` on the core extracted by `make extracted`, with vi_startup, comparator, osc_core and level_buffer on the schematic. The transistor count is the bench's own whole-circuit conversion at 27 C and code 32 (benches/trim.py's Converter). The trim bench's figures are those of the README.
+The figures below come from the model bench in the CI run of revision f9a37ae (`signoff run signoff/hibtherm.toml`), on the core extracted by `make extracted`, with vi_startup, comparator, osc_core and level_buffer on the schematic. The transistor count is the bench's own whole-circuit conversion at 27 C and code 32 (benches/trim.py's Converter). The trim bench's figures, in parentheses, come from the same run.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Transistor count at 27 C, code 32 | 8238.6 | 6956.5 | 9868.5 |
-| Model count | 8239.3 | 6957.6 | 9862.6 |
-| count_error_signed_pct (row model_agreement, at most 1 %) | +0.009 % | +0.015 % | -0.060 % |
-| Slope code chosen from model counts (trim bench) | 24 (24) | 8 (9) | 45 (44) |
-| residual_model_c (trim bench's residual_c) | 0.11 C (0.94 C) | 0.38 C (1.43 C) | 0.23 C (1.10 C) |
+| Transistor count at 27 C, code 32 | 8239.4 | 6966.5 | 9853.3 |
+| Model count | 8240.0 | 6967.4 | 9847.3 |
+| count_error_signed_pct (row model_agreement, at most 1 %) | +0.007 % | +0.014 % | -0.061 % |
+| Slope code chosen from model counts (trim bench) | 25 (25) | 9 (11) | 45 (44) |
+| residual_model_c (trim bench's residual_c) | 0.26 C (0.54 C) | 0.51 C (1.55 C) | 0.48 C (1.08 C) |
 | dead_time_pct (row dead_time, at most 2 % at tt) | 2.44 % | 2.49 % | 2.69 % |
-| noise_estimate_counts_rms | 9.3 | 8.0 | 11.0 |
-| noise_estimate_c_rms | 0.40 C | 0.40 C | 0.39 C |
-| CPU time of the bench | 64 s | 59 s | 74 s |
+| noise_estimate_counts_rms | 9.3 | 8.0 | 10.9 |
+| noise_estimate_c_rms | 0.39 C | 0.40 C | 0.39 C |
+| Wall time of the bench, one thread beside seven other jobs | 61 s | 55 s | 69 s |
 
 residual_model_c is the trimmed error of the nominal model, which keeps only the element's straight line and so leaves out the element's own curvature. The gap to the trim bench's residual is mostly that curvature, together with the supply range, which the model does not cover.
 
-The dead time at tt is 12.1 ns in a 496.6 ns period, 2.44 %, so the dead_time row is not met. In a scratch run of the bench's oscillator deck at tt, about 4.7 ns of it was the trip delay from the capacitor crossing vref to the start of the discharge, and osc_out stayed low for 5.4 ns of reset stretch. The rest passed between the release and the start of the next ramp, or comes from the ramp's slight bow, which the charging slope taken between 0.1 and 0.4 V leaves in the dead time.
+The dead time at tt is 12.1 ns in a 496.6 ns period, 2.44 %, so the dead_time row is not met. doc/design_notes.md gives three attempts to lower it, and why the design was kept. In a scratch run of the bench's oscillator deck at tt, about 4.7 ns of it was the trip delay from the capacitor crossing vref to the start of the discharge, and osc_out stayed low for 5.4 ns of reset stretch. The rest passed between the release and the start of the next ramp, or comes from the ramp's slight bow, which the charging slope taken between 0.1 and 0.4 V leaves in the dead time.
 
 ## Mismatch
 
@@ -77,9 +77,9 @@ The model's Monte Carlo draws the parameters 1000 times with seed 1. Each spread
 | current_gain_hz_per_a | oscillator leg against ladder leg, timing capacitor, comparator offset against 0.5 V | 3.2 % |
 | delay_s | comparator leg against ladder leg, comparator tail against its bias diode | 6.2 % |
 
-Each draw is trimmed by `hibtherm.trim.solve_trim` from its rounded counts at codes 8, 32 and 56 at 30 and 90 C, and its worst error from -40 to 110 C is kept. At tt the worst draw reads 0.65 C off (mc_residual_c, stretch row model_mismatch, at most 1.0 C), the mean is 0.25 C with a standard deviation of 0.12 C, and the chosen codes run from 15 to 33. In groups of 20 draws the residuals typically span 0.07 to 0.47 C, while the 20 transistor samples of trim_mc gave 0.15 to 0.93 C at codes 20 to 28. The model's spread is about half as wide, because every mismatch in it acts almost linearly in T and the trim removes it, while on transistors the element's curvature also moves with its current.
+Each draw is trimmed by `hibtherm.trim.solve_trim` from its rounded counts at codes 8, 32 and 56 at 30 and 90 C, and its worst error from -40 to 110 C is kept. In the CI run of revision f9a37ae the worst draw at tt reads 0.55 C off (mc_residual_c, stretch row model_mismatch, at most 1.0 C), the mean is 0.23 C with a standard deviation of 0.11 C, and the chosen codes run from 16 to 33. The 20 transistor samples of trim_mc in the same run gave 0.16 to 1.20 C (standard deviation 0.26 C) at codes 21 to 30. The model's spread is less than half as wide, because every mismatch in it acts almost linearly in T and the trim removes it, while on transistors the element's curvature also moves with its current.
 
-At slow_cold one draw in 1000 asks for code 0, which the trim refuses, so the bench prints its figures as mc_trimmed_residual_c (1.20 C worst, 0.62 C mean over the other draws) and no mc_residual_c. The row is judged at tt only.
+At slow_cold the draws pick codes 1 to 17 and the worst reads 1.17 C, and at fast_hot codes 35 to 56 and 0.57 C. These are printed, and the row is judged at tt only. A draw that asks for code 0 or 63 is refused by the trim, and the bench then prints its figures as mc_trimmed_residual_c over the other draws instead of mc_residual_c.
 
 ## Noise estimate
 
