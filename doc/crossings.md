@@ -53,7 +53,7 @@ Each cause below is read from the run's own log (spec/BENCH/CORNER/run.log) and 
 
 ### Element vsense at the hot and low-supply crossings
 
-vsense/UT reads 2.495 at ff_hot_low and 2.547 at ss_hot_low, below 2.55, and 2.800 at ff_cold_high, above 2.78, as in the first run. element_dc feeds ielem from VDDA through 2.8 MOhm, so the element current follows the supply, and vsense rises about 13 mV for each e-fold of current at ff and 110 C. signoff/ptat_element.toml judges this window at tt, slow_cold and fast_hot only, where the supply and the temperature move together. A feed that follows absolute temperature, as the mirror's does, read 2.544 to 2.797 and missed the window at slow_cold and fast_hot as well, because vsense has an intercept at 0 K and a current gain of its own (doc/design_notes.md). The case stays open in signoff/pending.
+vsense/UT reads 2.495 at ff_hot_low and 2.547 at ss_hot_low, below 2.55, and 2.800 at ff_cold_high, above 2.78, as in the first run. element_dc feeds ielem from VDDA through 2.8 MOhm, so the element current follows the supply, and vsense rises about 13 mV for each e-fold of current at ff and 110 C. signoff/ptat_element.toml judges this window at tt, slow_cold and fast_hot only, where the supply and the temperature move together. A feed that follows absolute temperature, as the mirror's does, read 2.544 to 2.797 and missed the window at slow_cold and fast_hot as well, because vsense has an intercept at 0 K and a current gain of its own. Element units of 2.5 to 7 um width, in place of 3.5 um, moved the whole range up or down but left a spread of 0.28 to 0.33 UT over the crossings, wider than the 0.23 UT window (doc/design_notes.md). The case stays open in signoff/pending.
 
 ### Sensor at ss_bcs
 

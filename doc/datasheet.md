@@ -202,7 +202,7 @@ These items stand in signoff/pending and are still run and printed:
 | Item | State |
 |---|---|
 | dead_time | 2.44 % of the period at tt, 27 C and code 32 against 2 %. About 4.7 ns of the 12.1 ns is the comparator's trip delay and 5.4 ns the level buffer's reset stretch, which was lengthened to hold supply_shift at slow_cold. Three attempts reached 2.22, 2.10 and 1.66 %, and each made the period follow the supply more at 110 C, so the design was kept. The trimmed residual rows are met with it |
-| crossing_element_dc_window | element_dc reads vsense/UT outside 2.55 to 2.78 at ss_hot_low, ff_cold_high and ff_hot_low, because its feed resistor makes the element current follow VDDA. A feed that follows absolute temperature misses the window at slow_cold and fast_hot as well |
+| crossing_element_dc_window | element_dc reads vsense/UT outside 2.55 to 2.78 at ss_hot_low, ff_cold_high and ff_hot_low, because its feed resistor makes the element current follow VDDA. A feed that follows absolute temperature misses the window at slow_cold and fast_hot as well, and element units of 2.5 to 7 um leave a spread of at least 0.28 UT against the window's 0.23 UT |
 
 The crossing item comes from `make crossings`, described in doc/crossings.md.
 

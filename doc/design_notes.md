@@ -195,7 +195,18 @@ At ss transistors with bcs passives, -40 C and code 63, the loop bench's open-lo
 
 ## vsense window at the crossings
 
-element_dc feeds the element from VDDA through 2.8 MOhm, so its current follows the supply, and at three crossings vsense/UT fell outside the 2.55 to 2.78 window of signoff/ptat_element.toml. One attempt fed the element as the mirror does instead, 0.2 uA at 27 C and proportional to absolute temperature. vsense/UT then read 2.544 to 2.797 over the five crossings and the three sign-off corners, and missed the window at slow_cold and fast_hot as well (`signoff sim signoff/ptat_element.toml element_dc` with the changed deck). The spread is the element's own, because vsense does not pass through zero at 0 K (8.4 mV at tt) and rises with its current. The window was set with the VDDA feed, so the bench was left as it is, and the case stays in signoff/pending. Narrowing the element's spread needs the element redrawn at a longer L or a lower current gain, which was not tried.
+element_dc feeds the element from VDDA through 2.8 MOhm, so its current follows the supply, and at three crossings vsense/UT fell outside the 2.55 to 2.78 window of signoff/ptat_element.toml. Attempt 1 fed the element as the mirror does instead, 0.2 uA at 27 C and proportional to absolute temperature. vsense/UT then read 2.544 to 2.797 over the five crossings and the three sign-off corners, and missed the window at slow_cold and fast_hot as well (`signoff sim signoff/ptat_element.toml element_dc` with the changed deck). The spread is the element's own, because vsense does not pass through zero at 0 K (8.4 mV at tt) and rises with its current. The window was set with the VDDA feed, so the bench was left as it is.
+
+Attempts 2 and 3 changed the element's unit width on the schematic, M1 six units and M2 and the pull-down one each as drawn, and ran element_dc with the VDDA feed at the five crossings and the three sign-off corners (`signoff sim crossings/hibtherm_crossings.toml element_dc --schematic` and `signoff sim signoff/ptat_element.toml element_dc --schematic`, scratch copies of spice/ptat_element.sp).
+
+| Unit width | vsense/UT, least | vsense/UT, greatest | Spread |
+|---|---|---|---|
+| 2.5 um (attempt 2) | 2.588 (ff_hot_low) | 2.913 (ff_cold_high) | 0.325 |
+| 3.5 um (as drawn) | 2.495 (ff_hot_low) | 2.800 (ff_cold_high) | 0.305 |
+| 5 um (attempt 3) | 2.412 (ff_hot_low) | 2.701 (ff_cold_high) | 0.289 |
+| 7 um (attempt 3) | 2.344 (ff_hot_low) | 2.624 (ff_cold_high) | 0.280 |
+
+A narrower unit moves the whole range up and a wider one down, while the spread falls only from 0.33 to 0.28 UT. That is more than the window's 0.23 UT, so no unit width holds it at every crossing, and the element stays as drawn. The case stays in signoff/pending with its best figure, 2.495 to 2.800 UT.
 
 ## Sensor bench found no operating point at ss_bcs
 
