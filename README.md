@@ -73,7 +73,7 @@ KAPPA is 1.40e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --cor
 
 One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 22 s of CPU at tt, 27 C and code 32 on the reduced extracted core when it runs alone (scratch run of the trim bench's conversion deck), against the plan's 20 s. More than half of it goes to the ladder's tap tree. In CI, with eight jobs at once, the trim bench printed 28 to 36 s as its longest conversion at each corner and trim_mc 26.5 to 39 s (revision f9a37ae).
 
-`.ci/run` on revision f9a37ae in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm (dead_time open) and SIGNOFF PASS for the four drawn blocks, in 25 min 1 s of wall time and 159 min of CPU (user, and 0.5 min of system) on 8 cores. That is within the aim of 30 min and about 9 CPU-min above the budget of about 150 CPU-min. The longest benches are the trim bench at each corner (11 to 12 min of wall time each, one thread) and trim_mc (20 samples of 4.3 to 5.6 min each, 88 min in all). The startup bench takes 104 to 126 s a run, the sensor bench 76 to 138 s, the model bench 55 to 69 s a corner and the flow about 2 CPU-min. The sweep bench is not run by CI, because no row uses it. On a 2-core machine expect about 80 min.
+`.ci/run` on revision f9a37ae in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm (dead_time open) and SIGNOFF PASS for the four drawn blocks, in 25 min 1 s of wall time and 159 min of CPU (user, and 0.5 min of system) on 8 cores. That is within the aim of 30 min and about 9 CPU-min above the budget of about 150 CPU-min. The next revision, 2335249, holds the element bench's oscillator in reset and changes only documents besides. Its `.ci/run` gave the same figures (the follower margins differ in the seventh digit) and the same verdicts in 21 min 48 s of wall time and 156 min of CPU (user), still about 6 CPU-min above the budget. The longest benches are the trim bench at each corner (11 to 12 min of wall time each, one thread) and trim_mc (20 samples of 4.3 to 5.6 min each, 88 min in all). The startup bench takes 104 to 126 s a run, the sensor bench 76 to 138 s, the model bench 55 to 69 s a corner and the flow about 2 CPU-min. The sweep bench is not run by CI, because no row uses it. On a 2-core machine expect about 80 min.
 
 ## Set-up
 
