@@ -7,7 +7,7 @@ from pathlib import Path
 BITS = 6
 TAPS = 1 << BITS
 
-# rppd at W = 2 um, as the kit's model computes it: 260 ohm/sq over W + 12 nm, and 35 ohm.um at each of the two heads
+# rppd as the kit's model computes it: 260 ohm/sq over W + 12 nm, and 35 ohm.um at each of the two heads
 # 2.005 um, so that a base segment on the 5 nm grid (1.43 um) holds the base's share within 0.01 %
 WIDTH_UM = 2.005
 SHEET_OHM = 260.0
@@ -34,19 +34,14 @@ def length_um(resistance):
 def base_width_um(unit_um):
     """Grid width whose base segment comes nearest its share at the unit length."""
     target = BASE_FRACTION * R_TT / BASE_SEGMENTS
-    width = WIDTH_UM
-    while resistance_ohm(width - GRID_UM, unit_um) <= target:
-        width -= GRID_UM
-    narrower = width - GRID_UM
-    if abs(resistance_ohm(narrower, unit_um) - target) < abs(resistance_ohm(width, unit_um) - target):
-        width = narrower
-    return round(width, 3)
+    widths = [round(step * GRID_UM, 3) for step in range(1, round(WIDTH_UM / GRID_UM) + 1)]
+    return min(widths, key=lambda width: abs(resistance_ohm(width, unit_um) - target))
 
 
 def netlist():
     # Give base and unit segments one length, so that the heads take the same share of
     # each. The heads' temperature coefficient (-950 ppm/K) then leaves the tap ratio alone.
-    # With a longer base segment the ratio at code 0 moved 0.23 % from 27 to 110 C.
+    # With a longer base segment the ratio at code 0 was 0.23 % off at ff, wcs passives and 110 C.
     unit_um = length_um(STEP_FRACTION * R_TT)
     base_um = unit_um
     base_w_um = base_width_um(unit_um)
