@@ -4,7 +4,7 @@ RTL_DIR := build/rtl
 COUNTER := rtl/hibtherm_counter.sv
 IVERILOG := iverilog -g2012
 
-.PHONY: rtl gds extracted test clean
+.PHONY: rtl gds extracted reading test clean
 
 rtl: $(RTL_DIR)/hibtherm_counter.vvp $(RTL_DIR)/hibtherm_counter_w32.vvp
 
@@ -27,9 +27,16 @@ extracted: gds
 	@mkdir -p build/reduced
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	for cell in ptat_element vi_ota pmos_mirror; do \
-		python3 tools/reduce_netlist.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+		python3 tools/reduce_netlist.py --dummies build/gds/$$cell.dummies \
+			build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
 	done
-	python3 tools/reduce_netlist.py --grounded build/extracted/trim_ladder.spice build/reduced/trim_ladder.spice
+	python3 tools/reduce_netlist.py --grounded --dummies build/gds/trim_ladder.dummies \
+		build/extracted/trim_ladder.spice build/reduced/trim_ladder.spice
+
+# Convert at 27 C with the typical part's trim codes and print the reading
+TYPICAL_CODE = python3 -c 'from hibtherm.trim import load_typical; print(load_typical().slope_code)'
+reading: rtl extracted
+	signoff sim signoff/hibtherm.toml sensor --corner tt --at code=$$($(TYPICAL_CODE))
 
 test: rtl extracted
 	python3 -m pytest

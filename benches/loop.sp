@@ -198,11 +198,12 @@ foreach code 0 63
   alterparam iinject = 0
   reset
   set before = $curplot
-* 20 mV steps, because at ss and -40 C every point needs ngspice's transient fallback
-* and 4 mV steps ran past the sign-off's 30 min time-out.
-* Sweep down from VDDA, where the mirror is off. The first point at pg = 0 found no
-* operating point at ss, bcs, -40 C and code 63, and the sweep stopped there.
-  dc vpg $&vdd 0 -20m
+* Sweep down from 0.1 V below VDDA, where the mirror is off. The first point at pg = 0
+* found no operating point at ss, bcs, -40 C and code 63, and at pg = VDDA the open
+* copy's zero-current point needed ngspice's transient fallback at tt and -40 C.
+* Points there carry less than the 10 nA that the count below needs.
+  let sweep_start = vdd - 0.1
+  dc vpg $&sweep_start 0 -20m
   set dcplot = $curplot
   strcmp unchanged $dcplot $before
   if $unchanged = 0

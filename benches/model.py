@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hibtherm import blocks, mismatch, model, trim  # noqa: E402
+from hibtherm import blocks, mismatch, model, noise, trim  # noqa: E402
 from hibtherm.measure import SimulationError, TransientStall, parse_figures  # noqa: E402
 from hibtherm.session import Session  # noqa: E402
 
@@ -19,9 +19,9 @@ _SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / 
 trim_bench = importlib.util.module_from_spec(_SPEC)
 _SPEC.loader.exec_module(trim_bench)
 
-REFERENCE_V = 0.5
+REFERENCE_V = noise.REFERENCE_V
 REFERENCE_CURRENT_A = 1e-6
-RAMP_MIDDLE_V = 0.25
+RAMP_MIDDLE_V = noise.RAMP_MIDDLE_V
 SWEEP = "110 -40 -5"
 FEED_STEP = 1.2
 FEED_PASSES = 6
@@ -30,13 +30,13 @@ OSCILLATOR_TEMPS_C = (27.0, -40.0, 110.0)
 SKIP_PERIODS = 2
 PERIODS = 20
 FIRST_STOP_S = 16e-6
-LONGER_RUNS = 2
-TRANSRESISTANCE = 1e6
 
-# Noise band: a series of conversions about one second long, up to well past the loop's bandwidth
-NOISE_LOW_HZ = 1.0
-NOISE_HIGH_HZ = 1e7
-NOISE_POINTS_PER_DECADE = 20
+# Reference drifts for the datasheet: 50 ppm/K straight, and a parabola in a 0.1 % box peaking at 35 C
+REFERENCE_ALPHA_PER_K = 50e-6
+REFERENCE_BOX = 1e-3
+REFERENCE_PEAK_C = 35.0
+LONGER_RUNS = 2
+
 
 HEADER = """\
 .include {header}
@@ -77,42 +77,6 @@ Xelement ielem vsense 0 vdda ielem ptat_element
 Vhold held 0 {ramp}
 
 * Give every node 1 TOhm to ground for the operating point at ss and -40 C
-.options rshunt=1e12
-.end
-"""
-
-LOOP_DECK = """\
-* hibtherm converter loop with its oscillator leg held mid-ramp
-{header}
-Vdd vdda 0 dc {{vdd}} ac 1
-Ven en_drive 0 {{vdd}}
-Ren en_drive en 100
-Vhigh high 0 {{vdd}}
-Vlow low 0 0
-
-Xelement ielem vsense 0 vdda ielem ptat_element
-Xota vdda 0 tap vsense pg iota en vi_ota
-Xladder vdda 0 top_leg tap low low low low low high trim_ladder
-Vloop top top_leg 0
-Xstartup vdda 0 en pg top vi_startup
-Xmirror vdda 0 pg top iosc_leg icmp iota ielem pmos_mirror
-
-* read the oscillator leg's current through a noiseless transresistance
-Vprobe iosc_leg iosc 0
-Vramp iosc 0 {ramp}
-Hprobe probe 0 Vprobe {transresistance}
-
-* comparator at its balanced point as the icmp load
-Vref vref 0 {reference}
-Xcomparator vdda 0 vref vref trip icmp comparator
-
-* wire load estimates of hibtherm_analog
-Cw_vsense vsense 0 5f
-Cw_tap tap 0 5f
-Cw_pg pg 0 10f
-Cw_top top 0 5f
-Cw_icmp icmp 0 5f
-
 .options rshunt=1e12
 .end
 """
@@ -229,10 +193,10 @@ def element_block(run_dir, header, replica):
     return figures, extras
 
 
-def loop_block(run_dir, header, subcircuits):
+def loop_block(run_dir, subcircuits):
     """OTA offset, gm/Id for the mismatch spreads and the noise of the converter loop."""
-    deck = write_deck(run_dir, "model_loop.sp", LOOP_DECK.format(
-        header=header, ramp=RAMP_MIDDLE_V, reference=REFERENCE_V, transresistance=TRANSRESISTANCE))
+    deck = write_deck(run_dir, "model_loop.sp", noise.loop_deck(
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], model.REFERENCE_CODE))
     instances = {"ptat_element": "xelement", "vi_ota": "xota", "pmos_mirror": "xmirror", "comparator": "xcomparator"}
     probes = mismatch.devices_to_probe(subcircuits)
 
@@ -248,9 +212,7 @@ def loop_block(run_dir, header, subcircuits):
         values = parse_figures(output, names)
 
         print("converter loop, noise at 27 C", flush=True)
-        # A summary count of 1 keeps each device's contribution in the plot
-        session.command(f"noise v(probe) vdd dec {NOISE_POINTS_PER_DECADE} {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g} 1\n"
-                        f"setplot noise1\nset filetype=ascii\nwrite {run_dir}/loop_noise.raw\nsetplot const")
+        session.command(noise.noise_command(run_dir / "loop_noise.raw"))
 
         print("converter loop, temperature sweep", flush=True)
         session.command(f"save v(tap) v(vsense)\ndc temp {SWEEP}\nwrdata {run_dir}/loop_sweep.txt v(tap) v(vsense)")
@@ -262,9 +224,9 @@ def loop_block(run_dir, header, subcircuits):
         "ota_offset_tc_per_k": blocks.anchored_tc(temps, offsets, values["ota_offset_v"]),
     }
     gm_over_id = {role: values[f"gm_{role}"] / values[f"id_{role}"] for role in probes}
-    noise = blocks.read_ascii_raw(run_dir / "loop_noise.raw")
+    spectrum = blocks.read_ascii_raw(run_dir / "loop_noise.raw")
     extras = {"probe_a": values["probe_a"], "vsense_loop_27c_mv": 1e3 * values["vsense_v"]}
-    return figures, gm_over_id, noise, extras
+    return figures, gm_over_id, spectrum, extras
 
 
 def oscillator_run(session, run_dir, temp_c, current_a, vladder, velement, vdd, stop_s):
@@ -323,27 +285,32 @@ def oscillator_block(run_dir, header, replica, loop_parameters, ielem, vdd):
     return figures, timings
 
 
-def noise_estimate(noise, subcircuits, parameters, probe_a):
-    """Count noise of one conversion from the loop's .noise, and each block's share."""
-    frequencies, devices = blocks.device_noise(*noise)
-    variance = blocks.block_variances(frequencies, devices, model.WINDOW_S, NOISE_LOW_HZ, NOISE_HIGH_HZ)
-    total = sum(variance.values())
-    if not total > 0:
-        raise SimulationError("the converter loop shows no noise")
-    shares = {block: 100 * value / total for block, value in variance.items()}
-    for block in ("xelement", "xota", "xladder"):
-        if not shares.get(block, 0) > 0:
-            raise SimulationError(f"{block} makes no noise in .noise")
+def noise_estimate(loop_noise, subcircuits, parameters, probe_a):
+    """Count noise of one conversion from the loop's .noise, each block's share, and the drift below it.
+
+    The count moves by the charging time's share of a relative change of the
+    oscillator leg's current.
+    """
+    frequencies, devices = blocks.device_noise(*loop_noise)
 
     # Check that the ladder's rppd segments themselves make noise
     segments = {device.name.lower() for device in subcircuits["trim_ladder"].devices if device.model == "rppd"}
     if not blocks.devices_with_noise(devices, "xladder", segments):
         raise SimulationError("the ladder's rppd segments make no noise in .noise")
 
-    counts = model.count(parameters, model.REFERENCE_C)
-    sigma_counts = blocks.count_noise(total, TRANSRESISTANCE, probe_a, counts, 1 - model.dead_time_share(parameters))
+    counts = model.count(parameters, model.REFERENCE_C) * (1 - model.dead_time_share(parameters))
     slope = model.count(parameters, model.REFERENCE_C + 0.5) - model.count(parameters, model.REFERENCE_C - 0.5)
-    return sigma_counts, sigma_counts / slope, shares
+    figures = {}
+    for name, low, high in (("band", noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ),
+                            ("drift", noise.DRIFT_LOW_HZ, noise.BAND_LOW_HZ)):
+        sigma, variances = noise.relative_noise(loop_noise, probe_a, model.WINDOW_S, low, high)
+        total = sum(variances.values())
+        figures[name] = {"counts": counts * sigma, "c": counts * sigma / slope,
+                         "shares": {block: 100 * value / total for block, value in variances.items()}}
+    for block in ("xelement", "xota", "xladder"):
+        if not figures["band"]["shares"].get(block, 0) > 0:
+            raise SimulationError(f"{block} makes no noise in .noise")
+    return figures
 
 
 def trim_figures(run_dir, parameters, spread):
@@ -360,6 +327,12 @@ def trim_figures(run_dir, parameters, spread):
     trim.write_atomic(run_dir / "model_transfer.csv", model.transfer_csv(result, rows))
 
     # The nominal model keeps the element's straight line only, so this leaves out its curvature
+    # Add the reference drifts that the datasheet's vref limits allow
+    linear = model.reference_residual_c(parameters, alpha_per_k=REFERENCE_ALPHA_PER_K)
+    parabola = model.reference_residual_c(parameters, beta_per_k2=model.box_parabola(REFERENCE_BOX),
+                                          peak_c=REFERENCE_PEAK_C)
+    print(f"vref_linear_residual_c = {linear:.4f}")
+    print(f"vref_parabola_residual_c = {parabola:.4f}")
     print(f"model_slope_code = {result.slope_code}")
     print(f"model_offset = {result.offset}")
     print(f"residual_model_c = {abs(model.worst_error_c(rows)):.4f}")
@@ -400,7 +373,7 @@ def main():
 
     # Take the model's figures from block simulations
     element, element_extras = element_block(run_dir, header, replica)
-    loop, gm_over_id, noise, loop_extras = loop_block(run_dir, header, subcircuits)
+    loop, gm_over_id, loop_noise, loop_extras = loop_block(run_dir, subcircuits)
     placeholder = {"current_gain_hz_per_a": 1.0, "delay_s": 0.0, "delay_tc_per_k": 0.0}
     loop_parameters = model.Parameters(**element, **loop, **placeholder)
     oscillator, timings = oscillator_block(run_dir, header, replica, loop_parameters, element_extras["ielem"], vdd)
@@ -417,7 +390,7 @@ def main():
     model_count = model.count(parameters, model.REFERENCE_C)
     error_pct = 100 * (model_count - transistor_count) / transistor_count
 
-    sigma_counts, sigma_c, shares = noise_estimate(noise, subcircuits, parameters, loop_extras["probe_a"])
+    noise_figures = noise_estimate(loop_noise, subcircuits, parameters, loop_extras["probe_a"])
     spread, parts = mismatch.spread_from_netlist(subcircuits, gm_over_id, REFERENCE_V)
 
     # Print the parameters, then the figures
@@ -438,11 +411,18 @@ def main():
     print(f"count_error_signed_pct = {error_pct:.4f}")
     print(f"count_error_pct = {abs(error_pct):.4f}")
 
-    # The count noise is an estimate from .noise of the loop, not a transient
-    print(f"noise_estimate_counts_rms = {sigma_counts:.4f}")
-    print(f"noise_estimate_c_rms = {sigma_c:.5f}")
-    for block, share in sorted(shares.items()):
+    # Print the count noise, an estimate from .noise of the loop at 27 C, not from a transient
+    band = noise_figures["band"]
+    drift = noise_figures["drift"]
+    print(f"count_noise_counts = {band['counts']:.4f}")
+    print(f"count_noise_c = {band['c']:.5f}")
+    for block, share in sorted(band["shares"].items()):
         print(f"{block[1:] if block.startswith('x') else block}_noise_share_pct = {share:.3f}")
+    print(f"drift_noise_counts = {drift['counts']:.4f}")
+    print(f"drift_noise_c = {drift['c']:.5f}")
+    print(f"count noise estimate from .noise, {noise.BAND_LOW_HZ:g} to {noise.BAND_HIGH_HZ:g} Hz, "
+          f"{band['counts']:.2f} counts rms, {band['c']:.3f} C rms; drift estimate from "
+          f"{noise.DRIFT_LOW_HZ:g} to {noise.BAND_LOW_HZ:g} Hz, {drift['counts']:.2f} counts rms", flush=True)
 
     for name, value in parts.items():
         print(f"mismatch_{name} = {value:.4e}")

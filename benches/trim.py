@@ -10,13 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from hibtherm import trim  # noqa: E402
+from hibtherm import blocks, noise, trim  # noqa: E402
 from hibtherm.measure import (  # noqa: E402
     SimulationError,
     TransientStall,
     count_from_edges,
     period_drift,
     read_waveform,
+    parse_figures,
     resolution_c,
     rising_edges,
     worst_error,
@@ -29,6 +30,8 @@ TRIM_SUPPLY_V = 1.2
 SHIFT_TEMP_C = 27.0
 MID_CODE = 32
 SWEEP_TEMPS_C = (-40.0, -25.0, -10.0, 5.0, 20.0, 30.0, 45.0, 60.0, 75.0, 90.0, 110.0)
+WINDOW_S = 4096e-6
+NOISE_SIGMAS = 3.0
 
 # Edges skipped and counted
 SKIP_EDGES = 1
@@ -185,6 +188,21 @@ class Converter:
         return rising_edges(*read_waveform(self.wave), vdd / 2)
 
 
+def loop_noise(run_dir, code, temp_c):
+    """Relative noise of the oscillator leg's current in one window and in the tester's averaged window."""
+    deck = run_dir / "loop_noise.sp"
+    deck.write_text(noise.loop_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], code))
+    raw = run_dir / "loop_noise.raw"
+    with Session(deck, run_dir, run_dir / "loop_noise.log") as session:
+        output = session.command(f"option temp={temp_c}\nop\nlet probe_a = i(vprobe)\nprint probe_a")
+        session.command(noise.noise_command(raw))
+    probe_a = parse_figures(output, ["probe_a"])["probe_a"]
+    spectrum = blocks.read_ascii_raw(raw)
+    single, _ = noise.relative_noise(spectrum, probe_a, WINDOW_S)
+    averaged, _ = noise.relative_noise(spectrum, probe_a, WINDOW_S * trim.CONVERSIONS_PER_CODE)
+    return single, averaged
+
+
 def trimmed_reading(count, offset, curved=True):
     result = round(count) + offset
     return trim.temperature_c(result) if curved else trim.linear_reading_c(result)
@@ -334,12 +352,39 @@ def main():
             resolution_c([(temp_c, counts[temp_c, vdd]) for temp_c in RESIDUAL_TEMPS_C]) for vdd in supplies
         )
         print(f"resolution_c = {worst_step:.5f}")
+        noise_figures(run_dir, result, counts, errors)
     return 0
+
+
+def noise_figures(run_dir, result, counts, errors):
+    """Trimmed error with three sigma of the noise that the insertions and the reading carry.
+
+    The noise is an estimate from .noise of the closed loop at the chosen code and
+    the corner's temperature. A count N carries N times the relative noise of the
+    oscillator leg's current, which takes the whole period as charging time and so
+    overstates the noise by the dead time's share.
+    """
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    print(f"loop noise at code {result.slope_code}, {temp_c:g} C", flush=True)
+    single, averaged = loop_noise(run_dir, result.slope_code, temp_c)
+
+    low, high = trim.INSERTIONS_C
+    slope = (counts[high, TRIM_SUPPLY_V] - counts[low, TRIM_SUPPLY_V]) / (high - low)
+    insertion = {temp: averaged * counts[temp, TRIM_SUPPLY_V] / slope for temp in trim.INSERTIONS_C}
+    carried = {key: noise.carried_sigma_c(key[0], insertion, single * counts[key] / slope) for key in errors}
+    reference = counts[low, TRIM_SUPPLY_V]
+    print(f"count_noise_counts = {single * reference:.4f}")
+    print(f"count_noise_averaged_counts = {averaged * reference:.4f}")
+    print(f"conversions_per_code = {trim.CONVERSIONS_PER_CODE}")
+    for (temp_c, vdd), sigma in sorted(carried.items()):
+        print(f"noise_carried_{label(temp_c, vdd)} = {sigma:.4f}")
+    print(f"noise_carried_max_c = {max(carried.values()):.4f}")
+    print(f"noise_residual_c = {noise.noise_residual_c(errors, carried, NOISE_SIGMAS):.4f}")
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, trim.TrimError, KeyError) as error:
+    except (SimulationError, trim.TrimError, KeyError, ValueError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,7 @@ import io
 import json
 import math
 import sys
-from dataclasses import MISSING, asdict, dataclass, fields
+from dataclasses import MISSING, asdict, dataclass, fields, replace
 
 from hibtherm import trim
 
@@ -34,11 +34,13 @@ class Parameters:
     I_feed(T) = v_line(T) / R_tap(32, T)
     vsense = v_line(T) * (1 + element_current_gain * ln(I / I_feed(T)))
     I = (vsense + ota_offset_v * (1 + ota_offset_tc_per_k * dT)) / R_tap(code, T)
-    period = 1 / (current_gain_hz_per_a * I) + delay_s * (1 + delay_tc_per_k * dT)
+    period = vref(T) / vref(27 C) / (current_gain_hz_per_a * I) + delay_s * (1 + delay_tc_per_k * dT)
+    vref(T) = (1 + vref_alpha_per_k * dT) * (1 - vref_beta_per_k2 * (T - vref_peak_c)^2)
     N = WINDOW_S / period + trim_offset
 
     with dT = T - 27 C and ladder(code) = LADDER_BASE + LADDER_STEP * code. The
     loop current I is solved from its own equation, because vsense rises with it.
+    The reference terms are zero for the bench's own reference.
     """
 
     ptat_slope_v_per_k: float
@@ -52,6 +54,9 @@ class Parameters:
     element_current_gain: float = 0.0
     ota_offset_v: float = 0.0
     ota_offset_tc_per_k: float = 0.0
+    vref_alpha_per_k: float = 0.0
+    vref_beta_per_k2: float = 0.0
+    vref_peak_c: float = 35.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -147,8 +152,22 @@ def dead_time_s(parameters, temp_c):
     return parameters.delay_s * (1 + parameters.delay_tc_per_k * (temp_c - REFERENCE_C))
 
 
+def reference_ratio(parameters, temp_c):
+    """vref at temp_c over vref at 27 C."""
+
+    def level(temp):
+        linear = 1 + parameters.vref_alpha_per_k * (temp - REFERENCE_C)
+        return linear * (1 - parameters.vref_beta_per_k2 * (temp - parameters.vref_peak_c) ** 2)
+
+    ratio = level(temp_c) / level(REFERENCE_C)
+    if not ratio > 0:
+        raise ModelError(f"the reference drift leaves no reference at {temp_c:g} C")
+    return ratio
+
+
 def period_s(parameters, temp_c, code=REFERENCE_CODE):
-    charge = 1 / (parameters.current_gain_hz_per_a * loop_current_a(parameters, temp_c, code))
+    charge = reference_ratio(parameters, temp_c) / (
+        parameters.current_gain_hz_per_a * loop_current_a(parameters, temp_c, code))
     return charge + dead_time_s(parameters, temp_c)
 
 
@@ -193,6 +212,30 @@ def worst_error_c(rows):
     return max((row[3] for row in rows), key=abs)
 
 
+def reference_residual_c(parameters, alpha_per_k=0.0, beta_per_k2=0.0, peak_c=35.0, code=REFERENCE_CODE):
+    """Largest error that a drifting reference adds to a two-point trimmed reading.
+
+    Each part is read through the straight line of its own counts at the
+    insertions, with and without the drift, at one code and without rounding,
+    so that the slope code's steps stay out of the figure.
+    """
+    drifting = replace(parameters, vref_alpha_per_k=alpha_per_k, vref_beta_per_k2=beta_per_k2, vref_peak_c=peak_c)
+    low, high = trim.INSERTIONS_C
+
+    def readings(part):
+        at_low, at_high = count(part, low, code), count(part, high, code)
+        return [low + (high - low) * (count(part, temp_c, code) - at_low) / (at_high - at_low)
+                for temp_c in TRANSFER_TEMPS_C]
+
+    return max(abs(moved - steady) for steady, moved in zip(readings(parameters), readings(drifting), strict=True))
+
+
+def box_parabola(box, low_c=TRANSFER_TEMPS_C[0], high_c=TRANSFER_TEMPS_C[-1], peak_c=35.0):
+    """Curvature of a parabola peaking at peak_c whose largest relative deviation over the range is box."""
+    reach = max(peak_c - low_c, high_c - peak_c)
+    return box / reach**2
+
+
 def transfer_csv(result, rows):
     buffer = io.StringIO()
     writer = csv.writer(buffer, lineterminator="\n")
@@ -208,11 +251,19 @@ def main(argv=None):
                                      description="Print the trimmed transfer of the count model.")
     parser.add_argument("parameters", help="parameters.json written by the model bench")
     parser.add_argument("--csv", help="file to write the transfer to")
+    parser.add_argument("--vref-alpha", type=float, default=0.0, metavar="PER_K",
+                        help="linear drift of vref, per kelvin, to print the residual it adds")
+    parser.add_argument("--vref-box", type=float, default=0.0, metavar="SHARE",
+                        help="largest deviation of a parabolic vref over -40 to 110 C, as a share (0.001 is 0.1 %%)")
+    parser.add_argument("--vref-peak", type=float, default=35.0, metavar="C", help="peak of the parabolic vref")
     arguments = parser.parse_args(argv)
 
     try:
         parameters = Parameters.load(arguments.parameters)
         result, rows = trimmed_transfer(parameters)
+        linear = reference_residual_c(parameters, alpha_per_k=arguments.vref_alpha)
+        parabola = reference_residual_c(parameters, beta_per_k2=box_parabola(arguments.vref_box, peak_c=arguments.vref_peak),
+                                        peak_c=arguments.vref_peak)
     except (ValueError, OSError) as error:
         print(f"hibtherm.model: error: {error}", file=sys.stderr)
         return 2
@@ -223,6 +274,8 @@ def main(argv=None):
     print(f"count_27c_code32 = {count(parameters, REFERENCE_C):.2f}")
     print(f"dead_time_pct = {100 * dead_time_share(parameters):.3f}")
     print(f"residual_c = {abs(worst_error_c(rows)):.4f}")
+    print(f"vref_linear_residual_c = {linear:.4f}")
+    print(f"vref_parabola_residual_c = {parabola:.4f}")
     text = transfer_csv(result, rows)
     sys.stdout.write(text)
     if arguments.csv:

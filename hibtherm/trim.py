@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import math
 import os
 import sys
@@ -10,6 +11,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 INSERTIONS_C = (30.0, 90.0)
+
+# Conversions the tester averages at each insertion and code
+CONVERSIONS_PER_CODE = 4
 TRIM_CODES = (8, 32, 56)
 TARGET_SLOPE = 25.0
 CENTRE_C = 35.0
@@ -38,6 +42,34 @@ class TrimResult:
     slope_code: int
     offset: int
     predicted_slope: float
+
+
+@dataclass(frozen=True)
+class TypicalTrim:
+    slope_code: int
+    offset: int
+    run: str
+
+
+TYPICAL_TRIM = Path(__file__).resolve().parent / "typical_trim.json"
+
+
+def load_typical(path=TYPICAL_TRIM):
+    """The codes that the trim bench gave the typical corner, with the run that gave them."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise TrimError(f"{path}: {error}") from None
+    if not isinstance(data, dict) or set(data) != {"slope_code", "offset", "run"}:
+        raise TrimError(f"{path}: expected slope_code, offset and run")
+    code, offset, run = data["slope_code"], data["offset"], data["run"]
+    if not (isinstance(code, int) and CODE_MIN < code < CODE_MAX):
+        raise TrimError(f"{path}: slope code {code!r} is not a code from {CODE_MIN + 1} to {CODE_MAX - 1}")
+    if not (isinstance(offset, int) and -(2**15) <= offset < 2**15):
+        raise TrimError(f"{path}: offset {offset!r} does not fit the 16-bit trim_offset")
+    if not (isinstance(run, str) and run.strip()):
+        raise TrimError(f"{path}: the run that gave the codes is not named")
+    return TypicalTrim(code, offset, run)
 
 
 def curvature(tc1=RPPD_TC1, tc2=RPPD_TC2, dead_time_fraction=0.0, centre_c=None):
@@ -147,7 +179,8 @@ def _count(value, temp, code):
 
 
 def collect_counts(rows):
-    counts = {}
+    """Mean count at each insertion and code, from one or more rows each."""
+    repeats = {}
     for row in rows:
         try:
             temp_value, code_value, count_value = row
@@ -156,10 +189,8 @@ def collect_counts(rows):
 
         temp = _insertion(temp_value)
         code = _code(code_value)
-        count = _count(count_value, temp, code)
-        if (temp, code) in counts:
-            raise TrimError(f"duplicate count at {temp:g} C, code {code}")
-        counts[temp, code] = count
+        repeats.setdefault((temp, code), []).append(_count(count_value, temp, code))
+    counts = {key: sum(values) / len(values) for key, values in repeats.items()}
 
     # Check that every insertion and code is present
     for temp in INSERTIONS_C:

@@ -27,6 +27,7 @@ class Block:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.devices = {}
+        self.dummies = 0
 
     def device(self, pcell, **params):
         key = (pcell, tuple(sorted(params.items())))
@@ -79,7 +80,10 @@ class Block:
         options.write_context_info = False
         self.layout.write(str(path), options)
         box = self.top.dbbox()
-        print(f"wrote {path.relative_to(ROOT)}, {box.width():.2f} x {box.height():.2f} um")
+        print(f"wrote {path.relative_to(ROOT)}, {box.width():.2f} x {box.height():.2f} um, {self.dummies} dummies")
+
+        # Record the dummies, which the netlist reduction must find shorted and drop
+        path.with_suffix(".dummies").write_text(f"{self.dummies}\n")
         return path
 
 
@@ -94,6 +98,8 @@ class Mos:
     def __init__(self, block, pcell, w, l, ng, x, y, mirror=False, bare=False):
         cell = block.device(pcell, w=w, l=l, ng=str(ng))
         layout = block.layout
+        if bare:
+            block.dummies += int(ng)
 
         def boxes(name):
             region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))

@@ -35,6 +35,7 @@ def resistor_row(block, sizes, y):
     cell = block.device("rppd", w=f"{width:g}u", l=f"{length:g}u", b="0")
     for column in range(len(sizes) + 2):
         block.place(cell, column * PITCH, y)
+    block.dummies += 2
     return width, length
 
 

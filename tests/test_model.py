@@ -612,3 +612,31 @@ def test_summary_counts_refused_draws():
     assert mismatch.summary(draws)["refused"] == 1
     with pytest.raises(ValueError):
         mismatch.summary(draws[1:2] + draws[:1])
+
+
+# Reference drift
+
+def test_steady_reference_adds_nothing():
+    parameters = model.Parameters.load(CASES / "model_parameters_tt.json")
+    assert model.reference_residual_c(parameters) == 0
+
+
+def test_linear_reference_drift_is_not_trimmed_away():
+    parameters = model.Parameters.load(CASES / "model_parameters_tt.json")
+    single = model.reference_residual_c(parameters, alpha_per_k=50e-6)
+    double = model.reference_residual_c(parameters, alpha_per_k=100e-6)
+    assert 0.25 < single < 0.6
+    assert double == pytest.approx(2 * single, rel=0.15)
+
+
+def test_parabolic_reference_drift():
+    parameters = model.Parameters.load(CASES / "model_parameters_tt.json")
+    assert model.box_parabola(1e-3) == pytest.approx(1e-3 / 75**2)
+    residual = model.reference_residual_c(parameters, beta_per_k2=model.box_parabola(1e-3), peak_c=35.0)
+    assert 0.25 < residual < 0.6
+
+
+def test_reference_that_vanishes_fails():
+    parameters = model.Parameters.load(CASES / "model_parameters_tt.json")
+    with pytest.raises(model.ModelError, match="no reference"):
+        model.reference_residual_c(parameters, beta_per_k2=1e-3, peak_c=35.0)

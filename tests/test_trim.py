@@ -15,6 +15,7 @@ from hibtherm.trim import (
     TARGET_SLOPE,
     TRIM_CODES,
     TrimError,
+    load_typical,
     predictor,
     solve_trim,
     temperature_c,
@@ -171,9 +172,33 @@ def test_text_count():
     refused(replace(typical_rows(), 3, count="abc"), "count 'abc' at 90 C, code 8 is not a number")
 
 
-def test_duplicate_row():
+def test_repeated_counts_are_averaged():
     rows = typical_rows()
-    refused(rows + [rows[0]], "duplicate count at 30 C, code 8")
+    single = solve_trim(rows)
+    temp, code, count = rows[0]
+    repeated = rows[1:] + [(temp, code, count - 3), (temp, code, count + 3), (temp, code, count)]
+    assert solve_trim(repeated) == single
+
+
+def test_repeated_counts_move_the_mean():
+    rows = typical_rows()
+    temp, code, count = rows[1]
+    low = solve_trim(rows[:1] + rows[2:] + [(temp, code, count - 40), (temp, code, count - 40)])
+    mixed = solve_trim(rows[:1] + rows[2:] + [(temp, code, count - 40), (temp, code, count + 40)])
+    assert mixed == solve_trim(rows)
+    assert low.offset != mixed.offset
+
+
+def test_garbled_repeat_fails():
+    rows = typical_rows()
+    temp, code, _ = rows[0]
+    refused(rows + [(temp, code, "12x")], "count '12x' at 30 C, code 8 is not a number")
+
+
+def test_missing_repeat_fails():
+    rows = typical_rows()
+    temp, code, _ = rows[0]
+    refused(rows + [(temp, code, "")], "count missing at 30 C, code 8")
 
 
 # Curvature constant
@@ -256,3 +281,34 @@ def test_cli_refuses_without_output(tmp_path, case, message):
     assert len(result.stderr.strip().splitlines()) == 1
     assert message in result.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+# Typical part's codes
+
+def write_typical(tmp_path, text):
+    path = tmp_path / "typical_trim.json"
+    path.write_text(text)
+    return path
+
+
+def test_typical_codes_are_read(tmp_path):
+    path = write_typical(tmp_path, '{"slope_code": 25, "offset": -7181, "run": "trim bench at tt"}')
+    typical = load_typical(path)
+    assert (typical.slope_code, typical.offset, typical.run) == (25, -7181, "trim bench at tt")
+
+
+@pytest.mark.parametrize("text, pattern", [
+    ('{"slope_code": 63, "offset": 0, "run": "r"}', "slope code 63"),
+    ('{"slope_code": 25, "offset": 40000, "run": "r"}', "does not fit"),
+    ('{"slope_code": 25, "offset": 0, "run": " "}', "not named"),
+    ('{"slope_code": 25, "offset": 0}', "expected slope_code, offset and run"),
+    ('{"slope_code": 25, "offset": 0, "run": "r"', "typical_trim.json"),
+])
+def test_bad_typical_codes_fail(tmp_path, text, pattern):
+    with pytest.raises(TrimError, match=pattern):
+        load_typical(write_typical(tmp_path, text))
+
+
+def test_missing_typical_codes_fail(tmp_path):
+    with pytest.raises(TrimError, match="absent.json"):
+        load_typical(tmp_path / "absent.json")

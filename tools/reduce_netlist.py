@@ -76,8 +76,10 @@ def merge_fingers(devices):
     return lines
 
 
-def reduce_netlist(lines, grounded=True):
+def reduce_netlist(lines, grounded=False):
     """Drop shorted dummies and, where asked, replace every capacitor by one to GROUND per net.
+
+    Returns the lines and the number of devices dropped.
 
     A dummy with every terminal on one net carries no current and no charge, so
     dropping it changes nothing but the CPU time. A coupling capacitor is added in
@@ -87,6 +89,7 @@ def reduce_netlist(lines, grounded=True):
     times slower.
     """
     output = []
+    dropped = 0
     totals = defaultdict(float)
     transistors = []
     inside = False
@@ -112,6 +115,7 @@ def reduce_netlist(lines, grounded=True):
             output.append(line)
             continue
         if inside and fields and shorted(fields):
+            dropped += 1
             continue
         if inside and len(fields) >= 6 and fields[0][0] in "Xx" and fields[5] in MOS_MODELS:
             transistors.append((number, fields))
@@ -129,7 +133,17 @@ def reduce_netlist(lines, grounded=True):
         raise NetlistError("no .subckt in the netlist")
     if inside:
         raise NetlistError("the last .subckt has no .ends")
-    return output
+    return output, dropped
+
+
+def dummy_count(text):
+    """A count given as a number, or read from a file that holds one."""
+    if not text.strip().isdigit():
+        text = Path(text).read_text()
+    text = text.strip()
+    if not text.isdigit():
+        raise NetlistError(f"dummy count {text!r} is not a whole number")
+    return int(text)
 
 
 def main(argv=None):
@@ -137,16 +151,21 @@ def main(argv=None):
     parser.add_argument("source", help="extracted netlist")
     parser.add_argument("target", help="netlist to write")
     parser.add_argument("--grounded", action="store_true", help="replace coupling capacitors by grounded ones")
+    parser.add_argument("--dummies", required=True,
+                        help="the number of dummies drawn, or a file that holds it (the layout writes CELL.dummies)")
     arguments = parser.parse_args(argv)
     try:
+        expected = dummy_count(arguments.dummies)
         lines = Path(arguments.source).read_text().splitlines()
-        result = reduce_netlist(lines, grounded=arguments.grounded)
+        result, dropped = reduce_netlist(lines, grounded=arguments.grounded)
+        if dropped != expected:
+            raise NetlistError(f"{dropped} shorted devices found in {arguments.source}, {expected} dummies drawn")
     except (OSError, NetlistError) as error:
         print(f"reduce_netlist: error: {error}", file=sys.stderr)
         return 2
     Path(arguments.target).write_text("\n".join(result) + "\n")
     devices = sum(1 for line in result if line[:1] in "Xx")
-    print(f"reduce_netlist: wrote {arguments.target} with {devices} devices")
+    print(f"reduce_netlist: wrote {arguments.target} with {devices} devices, {dropped} dummies dropped")
     return 0
 
 
