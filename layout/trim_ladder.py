@@ -148,10 +148,18 @@ def main():
     # keep the tap wires on the 5 nm grid when the segment width is not
     tap_offset = round(width / 2 / 0.005) * 0.005
     inputs = [(index + 1) * PITCH + tap_offset for index in range(TAPS)]
+    # Run every wire over its whole segment, and lay the same strip over both dummies tied to
+    # their vssa heads, so that each segment sees the same metal above it.
+    top_head = head_y(0.0, unit, True)
     for index, x in enumerate(inputs):
         start = head_y(0.0, unit, index % 2 == 0)
         block.box("Via1", x - 0.095, start - 0.095, x + 0.095, start + 0.095)
-        block.box("Metal2", x - LINE / 2, level_ys[0] + 0.45, x + LINE / 2, start + 0.145)
+        block.box("Metal2", x - LINE / 2, level_ys[0] + 0.45, x + LINE / 2, top_head + 0.145)
+    bottom_head = head_y(0.0, unit, False)
+    for column in (0, last):
+        x = column * PITCH + tap_offset
+        block.box("Via1", x - 0.095, bottom_head - 0.095, x + 0.095, bottom_head + 0.095)
+        block.box("Metal2", x - LINE / 2, bottom_head - 0.145, x + LINE / 2, top_head + 0.145)
 
     # build the switch tree, one level per select bit
     levels = []
