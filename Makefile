@@ -4,7 +4,7 @@ RTL_DIR := build/rtl
 COUNTER := rtl/hibtherm_counter.sv
 IVERILOG := iverilog -g2012
 
-.PHONY: rtl gds extracted reading test clean
+.PHONY: rtl gds extracted reading pictures test clean
 
 rtl: $(RTL_DIR)/hibtherm_counter.vvp $(RTL_DIR)/hibtherm_counter_w32.vvp
 
@@ -20,6 +20,11 @@ $(RTL_DIR)/hibtherm_counter_w32.vvp: $(COUNTER)
 # Draw the core from its layout scripts
 gds:
 	sh layout/build.sh
+
+# Renew the layout pictures in doc/
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+pictures: gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/snapshot.py
 
 # Extract the drawn core and reduce it for simulation
 DRAWN := ptat_element vi_ota pmos_mirror trim_ladder

@@ -8,34 +8,93 @@ import pya
 ROOT = Path(__file__).resolve().parent.parent
 LAYER_PROPERTIES = Path(os.environ["KLAYOUT_PATH"]) / "tech" / "sg13g2.lyp"
 CELLS = sorted(path.stem for path in Path(__file__).resolve().parent.glob("*.py") if path.stem not in ("kit", "snapshot"))
-LONGEST = 1000
 
-# Hide marker and implant layers to keep the wiring readable
-HIDDEN = {(51, 0), (52, 0), (63, 0), (40, 0), (111, 0), (28, 0), (14, 0), (32, 0), (129, 0)}
+# One scale for every whole-cell view, and a finer one for the close views
+PIXELS_PER_UM = 8
+CLOSE_PIXELS_PER_UM = 40
+MARGIN_UM = 2.0
+SCALE_BAR_UM = 10.0
+CLOSE_SCALE_BAR_UM = 2.0
 
-for name in CELLS:
-    gds = ROOT / "build" / "gds" / f"{name}.gds"
-    if not gds.exists():
-        print(f"skipped {name}: no {gds.relative_to(ROOT)}")
-        continue
+# Close views over the cell's whole height, from left to right in um
+CLOSE_VIEWS = {
+    "pmos_mirror": ("centre", 8.0, 26.0),
+    "trim_ladder": ("end", 176.0, 200.0),
+}
+
+# Layers shown, with their legend names; markers and implants are hidden to keep the wiring readable
+LEGEND = [((1, 0), "Activ"), ((5, 0), "GatPoly"), ((6, 0), "Cont"), ((31, 0), "NWell"), ((8, 0), "Metal1"),
+          ((19, 0), "Via1"), ((10, 0), "Metal2"), ((29, 0), "Via2"), ((30, 0), "Metal3"), ((49, 0), "Via3"),
+          ((50, 0), "Metal4"), ((36, 0), "MIM"), ((128, 0), "PolyRes")]
+SHOWN = {source for source, _ in LEGEND}
+LABEL_DATATYPE = 25
+
+
+def add_legend(layout, cell, box, scale):
+    """Draw a swatch and a name for each shown layer, and a scale bar, below the cell."""
+    size = 12.0 / scale
+    text = layout.layer(235, LABEL_DATATYPE)
+    y = box.bottom - 3 * size
+    x = box.left
+    for (number, datatype), name in LEGEND:
+        layer = layout.layer(number, datatype)
+        cell.shapes(layer).insert(pya.DBox(x, y - size, x + size, y))
+        cell.shapes(text).insert(pya.DText(name, x + 1.4 * size, y - size / 2))
+        x += size * (2.0 + 0.75 * len(name))
+        if x > box.right - 8 * size:
+            x = box.left
+            y -= 2 * size
+    return y - size
+
+
+def snapshot(name, gds, view_box, scale, bar_um, suffix=""):
     view = pya.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
+    view.set_config("default-text-size", f"{11.0 / scale:g}")
+    view.set_config("text-font", "0")
+    view.set_config("text-color", "#000000")
+    view.set_config("ruler-color", "#000000")
     view.max_hier()
 
-    # show drawing layers and labels only
+    # add the legend and the scale bar below the picture
+    cellview = view.active_cellview()
+    bottom = add_legend(cellview.layout(), cellview.cell, view_box, scale)
+    bar_y = bottom - 30.0 / scale
+    ruler = pya.Annotation()
+    ruler.p1 = pya.DPoint(view_box.left, bar_y)
+    ruler.p2 = pya.DPoint(view_box.left + bar_um, bar_y)
+    ruler.style = pya.Annotation.StyleRuler
+    ruler.fmt = f"{bar_um:g} um"
+    view.insert_annotation(ruler)
+    view.add_missing_layers()
+
+    # show the drawing layers and labels only
     for layer in view.each_layer():
         source = (layer.source_layer, layer.source_datatype)
-        layer.visible = source not in HIDDEN and layer.source_datatype in (0, 25)
+        layer.visible = source in SHOWN or layer.source_datatype == LABEL_DATATYPE
 
-    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
-    scale = LONGEST / max(box.width(), box.height())
-    width, height = max(200, int(box.width() * scale)), max(200, int(box.height() * scale))
+    box = pya.DBox(view_box.left, bar_y - 12.0 / scale, view_box.right, view_box.top)
+    width, height = int(box.width() * scale), int(box.height() * scale)
     view.resize(width, height)
     view.zoom_box(box)
-    target = ROOT / "doc" / f"layout_{name}.png"
+    target = ROOT / "doc" / f"layout_{name}{suffix}.png"
     view.save_image(str(target), width, height)
-    print(f"wrote {target.relative_to(ROOT)}, {target.stat().st_size // 1024} kB")
+    print(f"wrote {target.relative_to(ROOT)}, {width} x {height} px at {scale} px/um")
+
+
+for name in CELLS:
+    gds = ROOT / "build" / "gds" / f"{name}.gds"
+    if not gds.exists():
+        raise SystemExit(f"no {gds.relative_to(ROOT)}: run make gds first")
+    layout = pya.Layout()
+    layout.read(str(gds))
+    whole = layout.top_cell().dbbox().enlarged(MARGIN_UM, MARGIN_UM)
+    snapshot(name, gds, whole, PIXELS_PER_UM, SCALE_BAR_UM)
+    if name in CLOSE_VIEWS:
+        tag, left, right = CLOSE_VIEWS[name]
+        close = pya.DBox(left, whole.bottom, right, whole.top)
+        snapshot(name, gds, close, CLOSE_PIXELS_PER_UM, CLOSE_SCALE_BAR_UM, f"_{tag}")
