@@ -51,7 +51,7 @@ The plan was reviewed before design work by working concrete cases through it (h
      - One count of simulation error moves the -40 C residual by up to 0.3 C.
      - minor
      - At least 20 periods after the first, a 10 ns maximum step, gear integration at reltol 1e-4 with trtol=1, and a convergence check at reltol 1e-5.
-     - The convergence bench (``benches/trim.py --convergence``) and the project's row ``count_convergence``: 0.074 count at tt on the schematic (CI's ``signoff run``).
+     - The convergence bench (``benches/trim.py --convergence``) and the project's row ``count_convergence``, whose figure the datasheet's results give.
    * - DR-9
      - With the offset centred between the insertions, half a slope step gives about 0.5 C at -40 C.
      - minor

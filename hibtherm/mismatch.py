@@ -247,11 +247,11 @@ def timing_capacitor(subcircuits):
 
 
 def ladder_path(subcircuits, code, bits=6):
-    """rppd segments from vssa up to the tap of one code.
+    """rppd steps from vssa up to the tap of one code, each a tuple of segments in parallel.
 
-    The string is walked from vssa to top. Its last 2**bits segments are the
-    units, which must be alike, and the tap of a code sits that many units above
-    the base.
+    The string is walked from vssa to top. Its last 2**bits steps are the
+    units, which must be single and alike, and the tap of a code sits that many
+    units above the base.
     """
     cell = subcircuit(subcircuits, "trim_ladder")
     vssa, top = cell.ports[1], cell.ports[2]
@@ -263,19 +263,22 @@ def ladder_path(subcircuits, code, bits=6):
     left = list(segments)
     while node != top:
         step = [device for device in left if node in device.nodes[:2]]
-        if len(step) != 1:
+        ends = {end for device in step for end in device.nodes[:2]} - {node}
+        if not step or len(ends) != 1:
             raise NetlistError(f"the ladder string branches or stops at {node}")
-        device = step[0]
-        left.remove(device)
-        chain.append(device)
-        ends = set(device.nodes[:2]) - {node}
-        if len(ends) != 1:
-            raise NetlistError(f"segment {device.name} is shorted")
+        if any(device.nodes[0] == device.nodes[1] for device in step):
+            raise NetlistError(f"a segment at {node} is shorted")
+        if len({(device.w, device.l) for device in step}) != 1:
+            raise NetlistError(f"the parallel segments at {node} are not alike")
+        for device in step:
+            left.remove(device)
+        chain.append(tuple(step))
         (node,) = ends
     if left:
         raise NetlistError(f"{len(left)} rppd segments lie off the ladder string")
     units = chain[-2**bits:]
-    if len(chain) <= 2**bits or len({(device.w, device.l) for device in units}) != 1:
+    if (len(chain) <= 2**bits or any(len(step) != 1 for step in units)
+            or len({(step[0].w, step[0].l) for step in units}) != 1):
         raise NetlistError("the ladder's top segments are not equal units")
     if not 0 <= code <= 2**bits - 1:
         raise NetlistError(f"code {code} is outside the ladder")
@@ -309,12 +312,12 @@ def segment_sigma(device):
     return math.sqrt(sheet**2 + width**2 + length**2)
 
 
-def path_sigma(segments):
-    """Relative sigma of a series string of independent segments."""
-    weights = [device.l / device.w for device in segments]
-    if not weights:
+def path_sigma(steps):
+    """Relative sigma of a series string of steps, each of equal independent segments in parallel."""
+    if not steps:
         raise NetlistError("no segments")
-    spread = math.sqrt(sum((weight * segment_sigma(device)) ** 2 for weight, device in zip(weights, segments)))
+    weights = [step[0].l / step[0].w / len(step) for step in steps]
+    spread = math.sqrt(sum((weight * segment_sigma(step[0])) ** 2 / len(step) for weight, step in zip(weights, steps)))
     return spread / sum(weights)
 
 

@@ -18,22 +18,25 @@ TIE_ROOM = 1.2
 BUS_LOW, BUS_HIGH = -1.3, -2.1
 LINE = 0.3
 
+# Segments of the base's second row, the rest sitting in the first row with the pair
+SECOND_ROW = 27
+
 
 def segments(netlist):
-    """{'XRB': [(w, l) ...], 'XRU': [...]} in index order, from the generated netlist."""
-    found = {"XRB": {}, "XRU": {}}
-    for match in re.finditer(r"^(XR[BU])(\d+) \S+ \S+ \S+ rppd w=([\d.]+)u l=([\d.]+)u", netlist, re.M):
+    """{'XRB': [(w, l) ...], 'XRP': [...], 'XRU': [...]} in index order, from the generated netlist."""
+    found = {"XRB": {}, "XRP": {}, "XRU": {}}
+    for match in re.finditer(r"^(XR[BPU])(\d+) \S+ \S+ \S+ rppd w=([\d.]+)u l=([\d.]+)u", netlist, re.M):
         found[match[1]][int(match[2])] = (float(match[3]), float(match[4]))
     return {kind: [rows[index] for index in sorted(rows)] for kind, rows in found.items()}
 
 
-def resistor_row(block, sizes, y):
-    """Place a row of equal rppd segments with a dummy at each end: column c holds segment c - 1."""
+def resistor_row(block, sizes, y, first=0):
+    """Place a row of equal rppd segments with a dummy at each end, from column first."""
     width, length = sizes[0]
     if any(size != (width, length) for size in sizes):
         raise ValueError("the segments of one row must be equal")
     cell = block.device("rppd", w=f"{width:g}u", l=f"{length:g}u", b="0")
-    for column in range(len(sizes) + 2):
+    for column in range(first, first + len(sizes) + 2):
         block.place(cell, column * PITCH, y)
     block.dummies += 2
     return width, length
@@ -115,11 +118,12 @@ def inverter(block, pmos_x, nmos_x, y):
 def main():
     netlist = (ROOT / "spice" / "trim_ladder.sp").read_text()
     rows = segments(netlist)
-    if len(rows["XRU"]) != TAPS or not rows["XRB"]:
-        raise ValueError("spice/trim_ladder.sp holds no complete ladder")
-    if len(rows["XRB"]) != TAPS:
-        raise ValueError("the base row must have one segment for each unit segment")
-    print(f"units {len(rows['XRU'])} x {rows['XRU'][0]}, base {len(rows['XRB'])} x {rows['XRB'][0]}")
+    base_rows = rows["XRP"] + rows["XRB"]
+    if len(rows["XRU"]) != TAPS or len(rows["XRP"]) != 2 or len(rows["XRB"]) != TAPS - 2 + SECOND_ROW:
+        raise ValueError("spice/trim_ladder.sp holds no complete ladder of 64 units and a base of 89 and a pair")
+    if len(set(base_rows + rows["XRU"])) != 1:
+        raise ValueError("the base must be built from unit segments")
+    print(f"units {len(rows['XRU'])} x {rows['XRU'][0]}, base {len(rows['XRB'])} and a parallel pair")
     block = Block("trim_ladder")
     last = TAPS + 1
 
@@ -131,16 +135,37 @@ def main():
     for column in range(1, TAPS, 2):
         bridge(block, column, column + 1, 0.0, unit, False, width)
 
-    # place the base row from t0 at column 1 to vssa at column 64
+    # place the first base row, the parallel pair in columns 1 and 2 and the string on to column 64
     base_y = unit + ROW_GAP
-    base_width, base = resistor_row(block, rows["XRB"], base_y)
-    for column in range(1, TAPS, 2):
-        bridge(block, column, column + 1, base_y, base, True, base_width)
-    for column in range(2, TAPS, 2):
-        bridge(block, column, column + 1, base_y, base, False, base_width)
-    bridge(block, TAPS, last, base_y, base, False, base_width)
-    link = min(width, base_width)
-    block.box("Metal1", PITCH + 0.02, head_y(0.0, unit, True), PITCH + link - 0.02, head_y(base_y, base, False))
+    resistor_row(block, base_rows[:TAPS], base_y)
+    bridge(block, 1, 2, base_y, unit, False, width)
+    bridge(block, 1, 3, base_y, unit, True, width)
+    for column in range(3, TAPS, 2):
+        bridge(block, column, column + 1, base_y, unit, False, width)
+    for column in range(4, TAPS, 2):
+        bridge(block, column, column + 1, base_y, unit, True, width)
+    block.box("Metal1", PITCH + 0.02, head_y(0.0, unit, True), PITCH + width - 0.02, head_y(base_y, unit, False))
+
+    # place the second base row back from column 64 to vssa at column 65 - SECOND_ROW
+    second_y = base_y + unit + ROW_GAP
+    first = TAPS - SECOND_ROW
+    resistor_row(block, base_rows[TAPS:], second_y, first)
+    for column in range(TAPS, first + 1, -2):
+        bridge(block, column - 1, column, second_y, unit, True, width)
+    for column in range(TAPS - 1, first + 1, -2):
+        bridge(block, column - 1, column, second_y, unit, False, width)
+    block.box("Metal1", TAPS * PITCH + 0.02, head_y(base_y, unit, True), TAPS * PITCH + width - 0.02,
+              head_y(second_y, unit, False))
+
+    # tie the string's end and the row's left dummy to a vssa bar above the row
+    bar_y = head_y(second_y, unit, True) + 0.75
+    for column in (first, first + 1):
+        block.box("Metal1", column * PITCH + 0.02, head_y(second_y, unit, True) - 0.15, column * PITCH + width - 0.02,
+                  bar_y + 0.15)
+    block.box("Metal1", first * PITCH - 0.6, head_y(second_y, unit, False) - 0.15, first * PITCH - 0.3, bar_y + 0.15)
+    bridge(block, first, first, second_y, unit, False, width)
+    block.box("Metal1", first * PITCH - 0.6, head_y(second_y, unit, False) - 0.15, first * PITCH + 0.3,
+              head_y(second_y, unit, False) + 0.15)
 
     # run the taps down to the tree
     level_ys = [-2.5 - LEVEL_PITCH * bit - (TIE_ROOM if bit > 2 else 0.0) for bit in range(BITS)]
@@ -197,17 +222,20 @@ def main():
 
     # draw the well, straps and substrate ties
     # Both ends of every dummy go to the vssa straps, so that LVS drops them as shorted.
-    top_y = head_y(base_y, base, True) + 0.15
+    top_y = head_y(base_y, unit, True) + 0.15
     bottom_y = levels[-1][0] - 3.0
     block.box("NWell", well_left, bottom_y + 0.3, well_right, levels[0][0] + 1.2)
     block.box("Metal1", vdda_x - 0.3, bottom_y + 0.3, vdda_x + 0.3, levels[0][0] + 1.2)
     right = last * PITCH + width + 1.0
     block.box("Metal1", strap_left - 0.3, bottom_y, strap_left + 0.3, top_y)
-    block.box("Metal1", right - 0.3, bottom_y, right + 0.3, top_y)
-    for y, length, row_top, row_width in ((0.0, unit, True, width), (0.0, unit, False, width),
-                                          (base_y, base, True, base_width), (base_y, base, False, base_width)):
-        centre = head_y(y, length, row_top)
-        block.box("Metal1", strap_left, centre - 0.15, row_width - 0.02, centre + 0.15)
+    block.box("Metal1", right - 0.3, bottom_y, right + 0.3, bar_y + 0.15)
+    block.box("Metal1", first * PITCH - 0.6, bar_y - 0.15, right, bar_y + 0.15)
+    for y, row_top in ((0.0, True), (0.0, False), (base_y, True), (base_y, False)):
+        centre = head_y(y, unit, row_top)
+        block.box("Metal1", strap_left, centre - 0.15, width - 0.02, centre + 0.15)
+        block.box("Metal1", last * PITCH + 0.02, centre - 0.15, right, centre + 0.15)
+    for row_top in (True, False):
+        centre = head_y(second_y, unit, row_top)
         block.box("Metal1", last * PITCH + 0.02, centre - 0.15, right, centre + 0.15)
     ptap = block.device("ptap1", w="0.78u", l="0.78u")
     for x in [well_right + 1.0 + 5.0 * step for step in range(int((right - well_right - 2.0) / 5.0) + 1)]:

@@ -514,7 +514,22 @@ def test_devices_are_found_by_their_nets():
     assert mismatch.timing_capacitor(cells).area_um2 == pytest.approx(640.09)
     path = mismatch.ladder_path(cells, 32)
     assert len(path) == 4 + 32
-    assert {device.name for device in path[:4]} == {"XB0", "XB1", "XB2", "XB3"}
+    assert [[device.name for device in step] for step in path[:4]] == [["XB0"], ["XB1"], ["XB2"], ["XB3"]]
+
+
+def test_parallel_base_segments_are_one_step():
+    text = cells_netlist().replace("XB3 t0 b3", "XB3 t0 b3 vssa rppd w=2u l=5.78u\nXB4 t0 b3")
+    cells = mismatch.read_subcircuits(text)
+    path = mismatch.ladder_path(cells, 0)
+    assert [device.name for device in path[-1]] == ["XB3", "XB4"]
+    single = mismatch.segment_sigma(path[0][0])
+
+    # Three single steps and one of half the resistance and half the variance
+    expected = math.sqrt(3 * single**2 + 0.25 * single**2 / 2) / 3.5
+    assert mismatch.path_sigma(path) == pytest.approx(expected, rel=1e-12)
+    unlike = text.replace("XB4 t0 b3 vssa rppd w=2u l=5.78u", "XB4 t0 b3 vssa rppd w=2u l=6u")
+    with pytest.raises(mismatch.NetlistError, match="not alike"):
+        mismatch.ladder_path(mismatch.read_subcircuits(unlike), 0)
 
 
 def test_parallel_units_are_one_leg():
@@ -553,7 +568,7 @@ def test_pelgrom_spreads():
 
     # Equal segments in series average their spread down by the root of their number
     path = mismatch.ladder_path(cells, 0)
-    assert mismatch.path_sigma(path) == pytest.approx(mismatch.segment_sigma(path[0]) / 2, rel=1e-12)
+    assert mismatch.path_sigma(path) == pytest.approx(mismatch.segment_sigma(path[0][0]) / 2, rel=1e-12)
     assert mismatch.capacitor_sigma(mismatch.timing_capacitor(cells)) == pytest.approx(0.01 / 25.3, rel=1e-9)
 
 

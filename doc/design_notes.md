@@ -20,7 +20,7 @@ ngspice prints a failed meas as a line that begins with "Error", which the pipe 
 
 ## The tt trim picks code 3
 
-The first-cut element runs in moderate inversion at L = 0.3 um, so vsense is about 125 mV at 90 C, code 3, instead of the 68 mV of the plan, and the count rises far less than in proportion to T. At tt the slope is 23.2 counts/K at code 8 and 14.1 counts/K at code 56, so the trim chooses code 3 (trim bench at tt). A ladder re-centred for code 32 would raise the 27 C count at mid codes above the 9830 limit of conversion_typical, so the ladder was left as it was until the element was redesigned. Fixed by the new element and a ladder re-centred to 65 kOhm (see below).
+The first-cut element runs in moderate inversion at L = 0.3 um, so vsense is about 125 mV at 90 C, code 3, instead of the intended 68 mV, and the count rises far less than in proportion to T. At tt the slope is 23.2 counts/K at code 8 and 14.1 counts/K at code 56, so the trim chooses code 3 (trim bench at tt). A ladder re-centred for code 32 would raise the 27 C count at mid codes above the 9830 limit of conversion_typical, so the ladder was left as it was until the element was redesigned. Fixed by the new element and a ladder re-centred to 65 kOhm (see below).
 
 ## Re-centring the ladder on the first-cut element
 
@@ -87,7 +87,7 @@ The ladder's extraction holds 1889 coupling capacitors among the tap tree's nets
 
 ## Conversion transient above its 20 s aim
 
-One conversion at tt, 27 C, code 32 takes 28 s of CPU on the reduced extracted core, against the plan's 20 s. 26 s of 30 s went into loading the devices (ngspice rusage), and a scratch run with the tap tree replaced by a wire took 12.9 s, so the 138 devices of the tree and its select inverters take more than half. KLU (27.3 s), trtol=3 (26.2 s) and a slower enable driver (31 s) were tried on the schematic and dropped. The ladder's base in 64 segments, drawn at the unit row's pitch, costs about 6 s over one base resistor (34.9 s against 28.5 s on the schematic). The aim stays unmet, and CI's time is recorded in the README.
+One conversion at tt, 27 C, code 32 took 28 s of CPU on the reduced extracted core (revision 5466369), against an aim of 20 s. 26 s of 30 s went into loading the devices (ngspice rusage), and a scratch run with the tap tree replaced by a wire took 12.9 s, so the 138 devices of the tree and its select inverters take more than half. KLU (27.3 s), trtol=3 (26.2 s) and a slower enable driver (31 s) were tried on the schematic and dropped. The ladder's base in 64 segments, drawn at the unit row's pitch, costs about 6 s over one base resistor (34.9 s against 28.5 s on the schematic). With rshunt in the conversion deck the same conversion later took 22.1 s (see "Mismatch samples needed the transient fallback at -40 C"). The aim stays unmet, and the README records the CPU of each CI run.
 
 ## Mismatch conversions stalled at node vref
 
@@ -168,7 +168,7 @@ One slow_cold mismatch draw of the model asked for code 0, which the trim refuse
 
 ## Four block parameters did not reproduce the count
 
-With the four parameters of the plan (PTAT slope, resistor temperature coefficients, the oscillator's current gain and the dead time with its temperature coefficient) the model's count at 27 C and code 32 missed the transistor conversion by -0.90, -0.59 and -1.26 % at tt, slow_cold and fast_hot, so fast_hot failed the 1 % row. The element's straight line does not pass through 0 K (8.4 mV at tt), vsense rises with its current (gain 0.12), and the OTA's offset shifts the tap. The model therefore also takes the element's intercept and current gain and the OTA's offset with its temperature coefficient from the same block simulations, and its count then agrees within 0.06 % at every corner (`signoff sim signoff/hibtherm.toml model`). With the current gain the model's own trim picks codes 24, 8 and 45 at the three corners, and without it 23, 6 and 46.
+With four parameters (PTAT slope, resistor temperature coefficients, the oscillator's current gain and the dead time with its temperature coefficient) the model's count at 27 C and code 32 missed the transistor conversion by -0.90, -0.59 and -1.26 % at tt, slow_cold and fast_hot, so fast_hot failed the 1 % row. The element's straight line does not pass through 0 K (8.4 mV at tt), vsense rises with its current (gain 0.12), and the OTA's offset shifts the tap. The model therefore also takes the element's intercept and current gain and the OTA's offset with its temperature coefficient from the same block simulations, and its count then agrees within 0.06 % at every corner (`signoff sim signoff/hibtherm.toml model`). With the current gain the model's own trim picks codes 24, 8 and 45 at the three corners, and without it 23, 6 and 46.
 
 ## Dead time above 2 % of the period
 
