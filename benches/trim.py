@@ -373,6 +373,8 @@ def noise_figures(run_dir, result, counts, errors):
     insertion = {temp: averaged * counts[temp, TRIM_SUPPLY_V] / slope for temp in trim.INSERTIONS_C}
     carried = {key: noise.carried_sigma_c(key[0], insertion, single * counts[key] / slope) for key in errors}
     reference = counts[low, TRIM_SUPPLY_V]
+    print(f"noise figures below are estimates from .noise of the closed loop at code {result.slope_code}, "
+          f"{noise.BAND_LOW_HZ:g} to {noise.BAND_HIGH_HZ:g} Hz, not from transients", flush=True)
     print(f"count_noise_counts = {single * reference:.4f}")
     print(f"count_noise_averaged_counts = {averaged * reference:.4f}")
     print(f"conversions_per_code = {trim.CONVERSIONS_PER_CODE}")

@@ -19,7 +19,7 @@ The analog top (hibtherm_analog) and the counter together form the macro.
 | VDDA | supply | 1.08 to 1.32 V | Analog supply |
 | VSSA | supply | 0 V | Analog ground |
 | en | input | VDDA logic | High enables the converter. Low holds it off |
-| vref | input | 0.5 V, analog | Comparator threshold of the oscillator, from the on-chip reference |
+| vref | input | 0.5 V, analog | Comparator threshold of the oscillator, from the on-chip reference. Its limits are under "Reference" below |
 | trim_slope[5:0] (s0..s5) | input | VDDA logic | Slope code, s0 is the least significant bit. Hold it static while converting |
 | osc_out | output | VDDA logic | Oscillator output, near 2 MHz at 27 C. The counter counts its rising edges. The benches load it with 10 fF |
 | clk_ref | input | digital | 1 MHz reference clock that times the window |
@@ -42,7 +42,20 @@ The analog top (hibtherm_analog) and the counter together form the macro.
 
 The count is proportional to the window, so clk_ref must have the same frequency in your system as on the tester.
 
-The benches feed vref from a fixed 0.5 V source through 10 kOhm with 10 pF, so no figure below contains reference drift. The product's on-chip reference drift adds a mostly linear error, because the oscillator period scales with vref, and the two-point trim removes it together with the sensor's own slope and offset. Only its curvature remains after trim.
+## Reference
+
+The benches feed vref from a fixed 0.5 V source through 10 kOhm with 10 pF, so no figure below contains reference drift. The product's on-chip reference drift adds a mostly linear error, because the oscillator period scales with vref, and the two-point trim removes most of it together with the sensor's own slope and offset. Two parts remain after trim. A linear drift of α per kelvin leaves α (T - 30)(T - 90) of the count's relative change, and the curvature of a bandgap's parabolic drift passes straight into the reading. Neither is the same from part to part, so KAPPA cannot remove them. Your reference must therefore meet these limits:
+
+| vref parameter | Limit | Residual that it adds after trim |
+|---|---|---|
+| Level | 0.5 V | none, the trim takes it |
+| Linear temperature coefficient | at most 10 ppm/K | 0.10 C |
+| Largest deviation from a straight line over -40 to 110 C | at most 0.02 % | 0.11 C |
+| Line regulation | at most 0.1 %/V | about 0.08 C over 1.08 to 1.32 V at 27 C |
+| Source impedance at DC | at most 10 kOhm | |
+| Decoupling at the pin | at least 10 pF to VSSA | |
+
+For comparison, a reference with 50 ppm/K of linear drift adds 0.48 C, and one that stays within a 0.1 % box with its parabola peaking at 35 C adds 0.53 C, both at -40 C. The residuals come from the count model with the tt parameters, read through each part's own straight line at code 32 (`hibtherm-model PARAMETERS.json --vref-alpha 10e-6 --vref-box 2e-4`, and the model bench prints `vref_linear_residual_c` and `vref_parabola_residual_c` for 50 ppm/K and a 0.1 % box). The comparator draws only a kick of charge at each reset, which the decoupling takes.
 
 ## Transfer function
 
@@ -67,16 +80,16 @@ If osc_out stops (en low during a conversion), done stays low until the next res
 
 ## Trim procedure
 
-The tester converts at three slope codes at each insertion, with trim_offset at 0, so that count is N itself.
+The tester converts at three slope codes at each insertion, with trim_offset at 0, so that count is N itself. It converts four times at each code and the trim averages the counts, because the count carries noise (see "Noise" below).
 
 1. Bring the part to 30 C at VDDA = 1.2 V with en high.
-2. Convert once at each of the slope codes 8, 32 and 56, and record each count.
+2. Convert four times at each of the slope codes 8, 32 and 56, and record each count.
 3. Bring the part to 90 C and repeat step 2.
-4. Write the six counts to a CSV file with the header `temp_c,code,count`, one line per count, in any order.
+4. Write the counts to a CSV file with the header `temp_c,code,count`, one line per count, in any order. Several lines for one temperature and code are averaged.
 5. Run `hibtherm-trim COUNTS.csv` (or `python3 -m hibtherm.trim COUNTS.csv`). Add `--out FILE` to have the result written to a file as well.
 6. Store the printed slope_code for trim_slope[5:0] and the printed offset for trim_offset[15:0].
 
-Tester time is about seven 4.1 ms conversions an insertion. An input file looks like this:
+Twelve 4.1 ms conversions take about 49 ms of tester time at each insertion. An input file with one conversion per code looks like this:
 
     temp_c,code,count
     30,8,9055
@@ -108,7 +121,6 @@ On any of the errors below the command prints `hibtherm.trim: error:` and the ca
 | A code other than 8, 32 or 56 | code C is not a measured trim code (8, 32, 56) |
 | A count that is missing (no line or an empty field) | count missing at T C, code C |
 | A count that is not a number, not finite or not positive | count 'x' at T C, code C is not a number, is not a finite number, or is not positive |
-| Two counts for one temperature and code | duplicate count at T C, code C |
 | A count that falls from 30 to 90 C | count at code C falls from 30 C to 90 C |
 | A chosen code of 0 or 63 | chosen slope code C is out of the trim range (1 to 62) |
 | An offset outside the 16-bit range | offset O does not fit the 16-bit trim_offset |
