@@ -5,15 +5,18 @@ localparam int  WINDOW_CYCLES = 4096;
 localparam int  DONE_TIMEOUT_CYCLES = WINDOW_CYCLES + 64;
 localparam int  START_CYCLES = 3;
 localparam int  HOLD_CYCLES = 4;
+localparam int  SETTLE_CYCLES = 8;
 localparam int  MAX_CASES = 32;
 
 logic        clk_ref = 1'b0;
 logic        rst_n;
+logic        en = 1'b1;
 logic        osc = 1'b0;
 logic        start = 1'b0;
 logic [15:0] trim_offset = '0;
 logic [15:0] count;
 logic        done;
+logic        error;
 
 int  cases;
 real period_ns [MAX_CASES];
@@ -57,6 +60,24 @@ task automatic drive_osc(input real period, input real first_rise);
     forever begin
         #(first_rise + index * period - $realtime) osc = 1'b1;
         #(first_rise + (index + 0.5) * period - $realtime) osc = 1'b0;
+        index++;
+    end
+endtask
+
+// Drive osc with no edge from stop_at until resume_at
+task automatic drive_osc_gap(input real period, input real first_rise, input real stop_at,
+                             input real resume_at);
+    longint index = 0;
+    real    rise;
+    osc = 1'b0;
+    forever begin
+        rise = first_rise + index * period;
+        if (rise < stop_at || rise >= resume_at) begin
+            #(rise - $realtime) osc = 1'b1;
+            #(first_rise + (index + 0.5) * period - $realtime) osc = 1'b0;
+        end else begin
+            #(first_rise + (index + 1) * period - $realtime);
+        end
         index++;
     end
 endtask
@@ -112,6 +133,10 @@ task automatic convert(input int k, input bit retrigger);
         return;
     end
     result = count;
+    if (error !== 1'b0) begin
+        $display("case %0d: error is %b on a clean conversion", k, error);
+        failures++;
+    end
     $display("case %0d finished: count %0d, expected %0d, done after %0d cycles",
              k, result, expected[k] & 16'hffff, cycles);
     if (cycles <= WINDOW_CYCLES) begin
@@ -133,11 +158,103 @@ task automatic convert(input int k, input bit retrigger);
 endtask
 
 // Convert case k with osc running at its period and phase
+// osc starts SETTLE_CYCLES before the start edge, as it runs whenever en is high.
 task automatic run_case(input int k, input bit retrigger);
     @(posedge clk_ref);
     fork
-        drive_osc(period_ns[k], first_rise(k, $realtime + REFERENCE_PERIOD_NS));
-        convert(k, retrigger);
+        drive_osc(period_ns[k], first_rise(k, $realtime + (SETTLE_CYCLES + 1) * REFERENCE_PERIOD_NS));
+        begin
+            repeat (SETTLE_CYCLES) @(posedge clk_ref);
+            convert(k, retrigger);
+        end
     join_any
     disable fork;
+endtask
+
+// Start a conversion that must end with error, and check its result
+task automatic expect_error(input string name);
+    int cycles;
+
+    pulse_start();
+    cycles = START_CYCLES;
+    while (done !== 1'b1 && cycles < DONE_TIMEOUT_CYCLES) begin
+        @(posedge clk_ref);
+        #1;
+        cycles++;
+    end
+
+    if (done !== 1'b1) begin
+        $display("scenario %s: no done within %0d reference cycles", name, DONE_TIMEOUT_CYCLES);
+        failures++;
+        return;
+    end
+    $display("scenario %s finished: error %b, count %0d, done after %0d cycles", name, error, count, cycles);
+    if (error !== 1'b1) begin
+        $display("scenario %s: error did not rise with done", name);
+        failures++;
+    end
+    if (count !== 16'd0) begin
+        $display("scenario %s: count is %0d, not 0, with error", name, count);
+        failures++;
+    end
+    if (cycles <= WINDOW_CYCLES) begin
+        $display("scenario %s: done came before the window closed", name);
+        failures++;
+    end
+
+    repeat (HOLD_CYCLES) @(posedge clk_ref);
+    #1;
+    if (count !== 16'd0 || done !== 1'b1 || error !== 1'b1) begin
+        $display("scenario %s: the error result did not hold", name);
+        failures++;
+    end
+endtask
+
+// Convert across an outage of osc from stop_cycle to resume_cycle of the window
+task automatic run_outage(input int k, input int stop_cycle, input int resume_cycle, input string name);
+    real window_start;
+    @(posedge clk_ref);
+    window_start = $realtime + (SETTLE_CYCLES + 1) * REFERENCE_PERIOD_NS;
+    trim_offset = offset[k][15:0];
+    fork
+        drive_osc_gap(period_ns[k], first_rise(k, window_start),
+                      window_start + stop_cycle * REFERENCE_PERIOD_NS,
+                      window_start + resume_cycle * REFERENCE_PERIOD_NS);
+        begin
+            repeat (SETTLE_CYCLES) @(posedge clk_ref);
+            expect_error(name);
+        end
+    join_any
+    disable fork;
+endtask
+
+// Convert with en low from low_cycle for low_cycles cycles and osc running
+task automatic run_enable_fall(input int k, input int low_cycle, input int low_cycles, input string name);
+    @(posedge clk_ref);
+    trim_offset = offset[k][15:0];
+    fork
+        drive_osc(period_ns[k], first_rise(k, $realtime + (SETTLE_CYCLES + 1) * REFERENCE_PERIOD_NS));
+        begin
+            repeat (SETTLE_CYCLES) @(posedge clk_ref);
+            fork
+                begin
+                    repeat (low_cycle) @(posedge clk_ref);
+                    #(REFERENCE_PERIOD_NS * 0.45) en = 1'b0;
+                    repeat (low_cycles) @(posedge clk_ref);
+                    #(REFERENCE_PERIOD_NS * 0.45) en = 1'b1;
+                end
+            join_none
+            expect_error(name);
+        end
+    join_any
+    disable fork;
+    en = 1'b1;
+endtask
+
+// Convert with osc silent from before the start edge
+task automatic run_silent(input string name);
+    @(posedge clk_ref);
+    osc = 1'b0;
+    repeat (SETTLE_CYCLES) @(posedge clk_ref);
+    expect_error(name);
 endtask

@@ -18,6 +18,17 @@ module counter_tb;
         for (int k = 0; k < cases; k++)
             run_case(k, k % 2 == 1);
 
+        // Faults, each followed by a clean conversion
+        // A 10 us dip and its 20 us recovery stop osc for about 30 us.
+        run_outage(0, WINDOW_CYCLES / 2, WINDOW_CYCLES / 2 + 30, "outage");
+        run_case(0, 1'b0);
+        run_enable_fall(0, WINDOW_CYCLES / 3, 10, "enable_fall");
+        run_case(0, 1'b0);
+        run_silent("silent");
+        run_case(0, 1'b0);
+        run_outage(0, WINDOW_CYCLES - 5, WINDOW_CYCLES + 2 * DONE_TIMEOUT_CYCLES, "handback_outage");
+        run_case(0, 1'b0);
+
         $display("failures = %0d", failures);
         $finish;
     end

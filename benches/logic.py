@@ -31,6 +31,9 @@ CASES = [
     (110.0, 0, NEGATIVE_OFFSET),
     (-40.0, 63, POSITIVE_OFFSET),
 ]
+# Conversions that must end with error, as the testbenches name them
+SCENARIOS = ("outage", "enable_fall", "silent", "handback_outage")
+RESET_SCENARIOS = ("silent",)
 RESET_CASES = [
     (27.0, 32, NEGATIVE_OFFSET),
     (110.0, 0, POSITIVE_OFFSET),
@@ -43,6 +46,7 @@ PHASE_STEP = (math.sqrt(5) - 1) / 2
 PHASE_START = 0.1
 
 FINISHED = re.compile(r"^case (\d+) finished: count (\d+), expected (\d+)")
+SCENARIO_FINISHED = re.compile(r"^scenario (\w+) finished: error (\S+), count (\S+)")
 
 
 class BenchError(RuntimeError):
@@ -95,6 +99,18 @@ def read_log(text, cases, figure):
     return int(value), finished
 
 
+def check_scenarios(text, names):
+    """Raise BenchError unless every named scenario finished with error set."""
+    flagged = set()
+    for line in text.splitlines():
+        match = SCENARIO_FINISHED.match(line)
+        if match and match.group(2) == "1":
+            flagged.add(match.group(1))
+    missing = [name for name in names if name not in flagged]
+    if missing:
+        raise BenchError(f"scenarios {', '.join(missing)} did not finish with error")
+
+
 def compile_bench(top, source, output):
     iverilog = shutil.which("iverilog")
     if iverilog is None:
@@ -125,7 +141,7 @@ def report_cases(text, cases):
             temp_c, code, offset = cases[int(match.group(1))]
             print(f"  {temp_c:g} C, code {code}, offset {offset}: count {match.group(2)}, "
                   f"model {match.group(3)}", flush=True)
-        elif line.startswith("case ") or line.startswith("reset "):
+        elif line.startswith(("case ", "reset ", "scenario ")):
             print(f"  {line}", flush=True)
 
 
@@ -141,6 +157,7 @@ def main():
         text = simulate(work / "counter_tb.vvp", plusargs(parameters, CASES), work / "counter_tb.log")
         report_cases(text, CASES)
         failures, _ = read_log(text, CASES, "failures")
+        check_scenarios(text, SCENARIOS)
 
         # Reset at power-up and during conversions
         print(f"reset testbench, {len(RESET_CASES)} conversions", flush=True)
@@ -150,6 +167,7 @@ def main():
         report_cases(text, RESET_CASES)
         unknown_outputs, _ = read_log(text, RESET_CASES, "unknown_outputs")
         reset_failures, _ = read_log(text, RESET_CASES, "reset_failures")
+        check_scenarios(text, RESET_SCENARIOS)
     except BenchError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1

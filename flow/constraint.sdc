@@ -15,8 +15,9 @@ create_clock -name osc -period $osc_period [get_ports osc]
 set_clock_uncertainty 0.1 [all_clocks]
 
 # Crossings between the asynchronous clocks
-# The gate and busy flags pass through two-register synchronisers, and the
-# handshake holds the edges and offset buses for at least one receiving cycle.
+# The gate, busy and en flags pass through two-register synchronisers, the
+# handshake holds the edges and offset buses for at least one receiving cycle,
+# and the osc tick count crosses in Gray code.
 # Each crossing is bounded by one osc period, and its hold check is dropped.
 set_max_delay $osc_period -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks osc]
 set_max_delay $osc_period -ignore_clock_latency -from [get_clocks osc] -to [get_clocks clk_ref]
@@ -25,8 +26,9 @@ set_false_path -hold -from [get_clocks osc] -to [get_clocks clk_ref]
 
 # Reset release in the osc domain
 # gate_ref is still low when rst_n rises, so every osc-domain register loads its
-# own reset value on the next osc edges whenever the release lands. Its recovery
-# check against osc is dropped.
+# own reset value on the next osc edges whenever the release lands. The Gray tick
+# count's first step changes one bit, so a late release only delays it. Its
+# recovery check against osc is dropped.
 set_false_path -from [get_ports rst_n] -to [get_clocks osc]
 
 # Ports on clk_ref
