@@ -1,6 +1,7 @@
 hibtherm_counter in d_cosim with a 32-cycle window
 
 .param trim_offset=0
+.param en_level=1
 * window_cycles must match the WINDOW_CYCLES of the vvp file below
 .param window_cycles=32
 .param fref=1e6
@@ -9,8 +10,9 @@ hibtherm_counter in d_cosim with a 32-cycle window
 .csparam vdd={vdd}
 .csparam window_cycles={window_cycles}
 
-* supply
+* supply and analog enable
 vdd vdd 0 {vdd}
+ven en_pin 0 {vdd*en_level}
 
 * clock and oscillator stand-in
 vclk clk_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fref - tedge} {1/fref})
@@ -53,25 +55,25 @@ vt0 t0 0 {offset_bit(0)}
 
 * bridges into the logic
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-aclk [clk_pin rst_pin osc_pin start_pin] [clk_d rst_d osc_d start_d] bridge_in
+aclk [clk_pin rst_pin en_pin osc_pin start_pin] [clk_d rst_d en_d osc_d start_d] bridge_in
 atrim [t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0]
 + [t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] bridge_in
 
 * counter
 .model counter d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/rtl/hibtherm_counter_w32.vvp"]
-acounter [clk_d rst_d osc_d start_d
+acounter [clk_d rst_d en_d osc_d start_d
 + t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
-+ [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] counter
++ [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d error_d] counter
 
 * bridges out of the logic
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
-acount [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d]
-+ [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] bridge_out
+acount [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d error_d]
++ [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done result_error] bridge_out
 
 .control
 set num_threads=1
-save clk_pin osc_pin done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+save clk_pin osc_pin done result_error c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 tran 2n 42u
 
 * measure both clocks from their own edges
@@ -88,11 +90,13 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let weight = weight * 2
 end
 let done_level = v(done)[last] gt vhalf
+let result_error_level = v(result_error)[last] gt vhalf
 
 * compare with f times the window
 let expected = (60 / tosc) * window_cycles * (tref / 30)
 let count_error = count - expected
 print done_level
+print result_error_level
 print count
 print expected
 print count_error

@@ -65,24 +65,24 @@ Vzero zero 0 0
 
 * bridges into the logic
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-aclk [clk_pin rst_pin osc_out start_pin] [clk_d rst_d osc_d start_d] bridge_in
+aclk [clk_pin rst_pin en osc_out start_pin] [clk_d rst_d en_d osc_d start_d] bridge_in
 atrim [zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero]
 + [t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] bridge_in
 
 * counter
 .model counter d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/rtl/hibtherm_counter_w32.vvp"]
-acounter [clk_d rst_d osc_d start_d
+acounter [clk_d rst_d en_d osc_d start_d
 + t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
-+ [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d] counter
++ [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d error_d] counter
 
 * bridges out of the logic
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
-acount [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d]
-+ [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] bridge_out
+acount [c15_d c14_d c13_d c12_d c11_d c10_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d done_d error_d]
++ [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done result_error] bridge_out
 
 .control
-save clk_pin osc_out done c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 i(vdd)
+save clk_pin osc_out done result_error c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 i(vdd)
 tran 1n 40u 0 10n
 rusage trantime
 
@@ -103,12 +103,13 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let weight = weight * 2
 end
 let done_level = v(done)[last] gt vhalf
+let result_error_level = v(result_error)[last] gt vhalf
 
 * compare with f times the window
 let f_window = (40 / tosc) * tref
 let count_error = raw_count - f_window
 let count = raw_count * 4096 / window_cycles
 let idda_ua = -iavg * 1e6
-print done_level raw_count f_window count_error count idda_ua
+print done_level result_error_level raw_count f_window count_error count idda_ua
 .endc
 .end

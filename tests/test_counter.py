@@ -27,7 +27,7 @@ def counter_build():
     return vvp
 
 
-def run_deck(directory, trim_offset):
+def run_deck(directory, trim_offset, en_level=1):
     ngspice = require("ngspice")
 
     # Stand in for signoff's header and its copy of the vvp file
@@ -38,6 +38,9 @@ def run_deck(directory, trim_offset):
     text, copied = re.subn(r'sim_args=\["\$ROOT/build/rtl/hibtherm_counter_w32\.vvp"\]', 'sim_args=["./counter.vvp"]', text)
     assert copied == 1
     text, replaced = re.subn(r"^\.param trim_offset=\S+$", f".param trim_offset={trim_offset}",
+                             text, flags=re.MULTILINE)
+    assert replaced == 1
+    text, replaced = re.subn(r"^\.param en_level=\S+$", f".param en_level={en_level}",
                              text, flags=re.MULTILINE)
     assert replaced == 1
     deck = directory / "run.sp"
@@ -54,7 +57,7 @@ def run_deck(directory, trim_offset):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    for name in ("count", "expected", "count_error", "done_level"):
+    for name in ("count", "expected", "count_error", "done_level", "result_error_level"):
         assert name in figures, f"{name} missing from the run\n{log}"
     return figures
 
@@ -63,6 +66,7 @@ def test_count_matches_window(counter_build, tmp_path):
     figures = run_deck(tmp_path, 0)
 
     assert figures["done_level"] == 1
+    assert figures["result_error_level"] == 0
     assert 60 < figures["expected"] < 75
     assert abs(figures["count_error"]) <= 1
 
@@ -73,6 +77,15 @@ def test_count_starts_from_offset(counter_build, tmp_path):
 
     # Compare modulo 2^16 because the preset is two's complement
     assert figures["done_level"] == 1
+    assert figures["result_error_level"] == 0
     raw = (figures["count"] - offset) % 65536
     assert abs(raw - figures["expected"]) <= 1
     assert figures["count"] > 32768
+
+
+def test_enable_low_ends_with_error(counter_build, tmp_path):
+    figures = run_deck(tmp_path, 0, en_level=0)
+
+    assert figures["done_level"] == 1
+    assert figures["result_error_level"] == 1
+    assert figures["count"] == 0
