@@ -105,6 +105,28 @@ def test_missing_or_garbled_log_fails(text):
         logic.read_log(text, [None], "failures")
 
 
+def test_scenarios_known_answer():
+    text = ("scenario outage finished: error 1, count 0, done after 4101 cycles\n"
+            "scenario silent finished: error 1, count 0, done after 4114 cycles\n")
+    logic.check_scenarios(text, ("outage", "silent"))
+    logic.check_scenarios(text, ("silent", "outage"))
+
+
+@pytest.mark.parametrize("text", [
+    "scenario outage finished: error 1, count 0, done after 4101 cycles\n",
+    "scenario outage finished: error 1, count 0, done after 4101 cycles\n"
+    "scenario silent finished: error 0, count 0, done after 4114 cycles\n",
+    "scenario outage finished: error 1, count 0, done after 4101 cycles\n"
+    "scenario silent finished: error x, count x, done after 4114 cycles\n",
+    "scenario outage finished: error 1, count 0, done after 4101 cycles\n"
+    "scenario silent: no done within 4160 reference cycles\n",
+    "",
+])
+def test_missing_or_unflagged_scenario_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.check_scenarios(text, ("outage", "silent"))
+
+
 def test_testbench_allows_one_count_either_way(tmp_path):
     # Shift the expected count of a real conversion by one and by two counts
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
@@ -120,6 +142,7 @@ def test_testbench_allows_one_count_either_way(tmp_path):
     text = logic.simulate(tmp_path / "tb.vvp", arguments, tmp_path / "tb.log")
     failures, _ = logic.read_log(text, cases, "failures")
     assert failures == 2
+    logic.check_scenarios(text, logic.SCENARIOS)
     assert "case 3: count" in text and "case 4: count" in text
     assert "case 0: count" not in text and "case 1: count" not in text and "case 2: count" not in text
 

@@ -69,6 +69,8 @@ The element bench reads vsense at 27 C as 68.3, 69.5 and 66.8 mV and its current
 
 KAPPA is 1.40e-4 per kelvin, from `signoff sim signoff/hibtherm.toml sweep --corner tt` on the extracted core with ladder segments of one length (23.26 counts/K at code 32, fit error 0.066 C). The element's own curvature cancels more than half of the rppd's 3.4e-4 per kelvin. The ladder's base segments had been longer than its unit segments, and with them the same sweep read 1.61e-4.
 
+The recovery row (at most 20 us, at -40 and 110 C) is the project's own and has no CI figure yet. With en tied high and VDDA dipping from its corner supply to 0.5 V for 10 us with 2 us edges, the ladder current is back at 90 % of its settled value 0.79 and 0.33 us after VDDA's return at tt, 0.77 and 0.58 us at slow_cold and 0.55 and 0 us at fast_hot, at -40 and 110 C (`signoff sim signoff/hibtherm.toml recovery`, extracted core with the start-up and oscillator on the schematic).
+
 ## Run time
 
 One conversion transient, started from the operating point and counting 20 periods at a 10 ns maximum step with trtol=1, takes 22 s of CPU at tt, 27 C and code 32 on the reduced extracted core when it runs alone (scratch run of the trim bench's conversion deck), against the plan's 20 s. More than half of it goes to the ladder's tap tree. In CI, with eight jobs at once, the trim bench printed 28 to 36 s as its longest conversion at each corner and trim_mc 26.5 to 39 s (revision f9a37ae).

@@ -215,3 +215,17 @@ In the second crossings run, with the equal-length ladder, the sensor bench at s
 ## Operating points at the oscillator's balanced point, again
 
 In the CI run of revision de7a6e4, with the equal-length ladder, converter_op at slow_cold failed its operating point at code 32 (every stepping method and the transient fallback), and the uic bench gave no figure at slow_cold and -40 C, where the operating point at code 0 ended with every node NaN, nor at tt and -40 C, where the transient stopped at 8.2 us on "timestep too small" at node en. Both decks still carried the free oscillator, whose balanced dc point is the loop of high gain described above. A reset before each of converter_op's operating points did not help. converter_op now holds the oscillator leg at the top of its ramp (0.5 V), where that leg has the least headroom, with the comparator on it as the icmp load, and the uic bench holds the oscillator in reset from the bench, as the loop bench does. converter_op then read 143.4, 67.8 and 16.1 mV of headroom at tt, slow_cold and fast_hot, against 143, 68 and 16 mV with the free oscillator in the CI run of revision 036ccec (`signoff sim signoff/hibtherm.toml converter_op`). The uic bench read at most 0.040 % at every corner and temperature, as before, and took 1.7 CPU-min for all nine runs (`signoff sim signoff/hibtherm.toml uic`). In the CI run of revision f9a37ae the element bench, which also carried the free oscillator, needed the transient fallback at slow_cold and took 246 s there against 15 s at the other corners. It now holds the oscillator in reset as well, and printed the same vsense, current gain and follower margins to the last digit shown (68.256, 69.503 and 66.821 mV at 27 C, margins 86.98, 88.26 and 85.75 deg) in 30 s of CPU for the three corners (`signoff sim signoff/hibtherm.toml element`).
+
+## Recovery from a VDDA dip and the counter's error flag
+
+The recovery bench (benches/recovery.sp) powers the converter up with en tied to VDDA through 1 kOhm, lets it settle, takes VDDA to 0.5 V for 10 us with 2 us edges and times the ladder current from the midpoint of VDDA's rising edge, with the startup bench's settling test. The converter came back within 0.8 us at every corner and at -40 and 110 C (`signoff sim signoff/hibtherm.toml recovery`, extracted core with vi_startup and the oscillator on the schematic), so vi_startup was left as it is. It does not need to re-arm. vsense is set by the element's ratio and stays near 47 mV through the dip, and the OTA keeps pg below VDDA, so the loop restarts from the few picoamperes it keeps at 0.5 V. Scratch runs of the same deck at tt with 0.1 us edges (0.05 us at -40 C) and at slow_cold and -40 C with 10 us edges also recovered, the latter with the ladder current back above its settled value by the end of the rising edge.
+
+The first fault planted for the recovery row gated the start-up timer's clear device by en instead of enb. It was not caught: the pull-down and the ladder-top load never released, the OTA still held the tap within 0.7 mV of vsense at 13.1 uA instead of 0.82 uA, and the bench compares the recovered current only with the current before the dip (scratch copy, `signoff sim signoff/hibtherm.toml recovery --corner tt`). That run also took 570 s of CPU at -40 C because of the fast oscillator. The planted fault is now the hold device gated by enb, which leaves the loop at a few nanoamperes and costs about 40 s a run.
+
+On that fault the bench first read 12.0 us, under the limit, for a converter that never started. The second leg of the transient stopped at once because the breakpoint of the first was still set. The deck now deletes it, runs on to 24 us, and prints the run's length as time_us when the current has not settled, so the fault reads 24 us and fails the row.
+
+The counter now counts osc edges in a three-bit Gray code in the osc domain and samples it through two registers on clk_ref. Two clk_ref cycles without a change mark osc as stopped, and en is synchronised the same way. A stop or a low en from the start edge to the hand-back spoils the conversion, which runs its full window and ends with done and error high and count at zero. The hand-back waits at most 16 clk_ref cycles. A stop is judged only after osc has been seen running since reset, because the samples arrive three cycles late and the sensor bench starts its conversion 1.5 us after reset. Until then a silent osc ends the conversion through the time-out. A start edge within about four clk_ref cycles of osc resuming ends with error, which the 20 us start-up after en covers.
+
+The conversion testbench stopped osc between cases, so with the stall check a start 1 to 2 us after osc restarted would have been flagged. osc now runs for 8 clk_ref cycles before each start edge, with the same phase to the window as before. The enable-fall case first ended early, because its en pulse was one branch of a fork with join_any, and the bench then reported the scenario as missing. The pulse now runs in a nested fork. In the d_cosim decks a net named error printed at the start of a line of ngspice's initial solution and tripped the counter test's scan for error lines, so the net is result_error. The planted fault counter_preset_skipped.patch applied only with fuzz after the new lines and was rebased.
+
+With these changes the logic bench reads 0 failures and 0 unknown outputs (`signoff sim signoff/hibtherm.toml logic`), the flow reads 197.67 ns of setup slack, 0.0893 ns of hold slack and 0 route violations (`signoff sim signoff/hibtherm.toml flow`), and the sensor bench at tt reads a count error of -0.37 with no error flag (`signoff sim signoff/hibtherm.toml sensor --corner tt`, extracted core).
