@@ -13,7 +13,7 @@ hibtherm converter recovery from a VDDA dip to 0.5 V with en tied high
 .csparam tdip={tdip}
 .csparam tedge={tedge}
 
-* supply: power-up, settled until tfall, then down to vlow for tdip
+* supply, powered up and settled until tfall, then at vlow for tdip
 Vdd vdda 0 pwl(0 0 {tramp} {vdd} {tfall} {vdd} {tfall + tedge} {vlow}
 + {tfall + tedge + tdip} {vlow} {tfall + 2*tedge + tdip} {vdd})
 
