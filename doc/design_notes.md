@@ -228,4 +228,4 @@ The counter now counts osc edges in a three-bit Gray code in the osc domain and 
 
 The conversion testbench stopped osc between cases, so with the stall check a start 1 to 2 us after osc restarted would have been flagged. osc now runs for 8 clk_ref cycles before each start edge, with the same phase to the window as before. The enable-fall case first ended early, because its en pulse was one branch of a fork with join_any, and the bench then reported the scenario as missing. The pulse now runs in a nested fork. In the d_cosim decks a net named error printed at the start of a line of ngspice's initial solution and tripped the counter test's scan for error lines, so the net is result_error. The planted fault counter_preset_skipped.patch applied only with fuzz after the new lines and was rebased.
 
-With these changes the logic bench reads 0 failures and 0 unknown outputs (`signoff sim signoff/hibtherm.toml logic`), the flow reads 197.67 ns of setup slack, 0.0893 ns of hold slack and 0 route violations (`signoff sim signoff/hibtherm.toml flow`), and the sensor bench at tt reads a count error of -0.37 with no error flag (`signoff sim signoff/hibtherm.toml sensor --corner tt`, extracted core).
+With these changes the logic bench reads 0 failures and 0 unknown outputs (`signoff sim signoff/hibtherm.toml logic`), the flow reads 197.67 ns of setup slack, 0.0893 ns of hold slack and 0 route violations (`signoff sim signoff/hibtherm.toml flow`), and the sensor bench reads count errors of -0.37, 0.09 and 0.60 at tt, slow_cold and fast_hot with no error flag (`signoff sim signoff/hibtherm.toml sensor --corner CORNER`, extracted core), as before the change.
