@@ -116,8 +116,8 @@ The plan was reviewed before design work by working concrete cases through it (h
    * - CR-1
      - pc was taken from the element's node, which left the ladder leg's mirror device 3 to 68 mV at ss and -40 C.
      - serious
-     - pc hangs from VDDA through two diodes in a branch of its own, fed from an uncascoded leg so that it opens with pg. Every main device keeps about 0.3 V at ss, -40 C, 1.08 V.
-     - Row ``mirror_headroom`` from ``benches/converter_op.sp`` (each device's source-drain voltage against 4 UT plus 50 mV, codes 0, 32 and 63, every corner).
+     - pc comes from a branch of its own with a replica of the main unit, fed from an uncascoded leg so that it opens with pg. Every main device keeps its own saturation voltage plus at least 54 mV at every corner.
+     - Row ``mirror_headroom`` from ``benches/converter_op.py`` (each main and cascode device's source-drain voltage less its own saturation voltage, codes 0, 32 and 63, every corner).
    * - CR-2
      - No sizing alone kept M1 saturated at ff and 110 C.
      - serious

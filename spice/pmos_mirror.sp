@@ -4,16 +4,15 @@
 
 * cascode bias branch
 * The feed copies a fifth of a unit into the NMOS pair, which pulls that current through the
-* replica stack. XMBR is a main unit at L = 12 um and a fifth of its width, so it runs at the
-* legs' own current density, but its gate sits on pc and it works in triode. XMBC is a
-* cascode at four times the legs' density, so pc lands one cascode overdrive lower than a
-* plain copy would put it. Each main device then keeps about its own saturation voltage plus
-* one cascode overdrive of source-drain voltage, and that tracks the corner and the current.
+* replica stack. XMBR is a main unit at a fifth of its width, so it runs at the legs' own
+* current density, but its gate sits on pc and it works in triode. XMBC is long and narrow,
+* so pc sits lower than a plain cascode copy would put it. Each main device then keeps its
+* own saturation voltage plus 54 to 112 mV over the corners, and that tracks the current.
 XMBM nb pg vdda vdda sg13_lv_pmos w=1.2u l=12u ng=1    ; a fifth of a unit, 0.2 uA
 XMBN1 nb nb vssa vssa sg13_lv_nmos w=1u l=4u ng=1      ; long, so the pair copies 0.2 uA closely
 XMBN2 pc nb vssa vssa sg13_lv_nmos w=1u l=4u ng=1
 XMBR r pc vdda vdda sg13_lv_pmos w=1.2u l=12u ng=1     ; main unit's density
-XMBC pc pc r vdda sg13_lv_pmos w=0.3u l=6u ng=1        ; four times the cascodes' density
+XMBC pc pc r vdda sg13_lv_pmos w=0.3u l=6u ng=1        ; 0.3/3 um left 23 mV of margin at slow_cold, 0.3/8 um 80 mV
 
 * element leg, 0.2 of the loop current
 * No cascode here, because the element's follower lifts its drain to about 0.8 V at ss and

@@ -54,7 +54,7 @@ The project's own rows hold the review's checks:
 |---|---|---|
 | count_convergence, count shift from reltol 1e-4 to 1e-5 | 1 count | 0.09 at tt |
 | operating_point and ladder_current (DR-1) at tt | 1 mV, 1 % | 0.57 mV, 0.84 % |
-| mirror_headroom, least Vsd above 4 UT + 50 mV | 0 mV | 143, 68 and 16 mV at tt, slow_cold and fast_hot |
+| mirror_headroom, least Vsd less the device's own Vdsat | 0 mV | 79.6, 54.2 and 112.4 mV at tt, slow_cold and fast_hot |
 | one_state, sign changes of v(tap) - v(vsense) | exactly 1 | 1 at every corner and temperature |
 | uic_settling, ladder current 7 to 10 us after a uic start | 1 % | at most 0.040 % (uic bench) |
 | follower_margin, the element's follower loop | 55 deg | 87.0, 88.3 and 85.8 deg |

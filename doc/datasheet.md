@@ -147,7 +147,7 @@ The netlist column says what was simulated. "Extracted core" means ptat_element,
 | count_convergence, count shift from reltol 1e-4 to 1e-5 | at most 1 count | 0.09 | not judged | not judged | extracted core |
 | operating_point, worst tap to vsense error | at most 1 mV | 0.57 mV | not judged | not judged | extracted core |
 | ladder_current, worst error against vsense/R_tap | at most 1 % | 0.84 % | not judged | not judged | extracted core |
-| mirror_headroom, least Vsd above 4 UT + 50 mV | at least 0 mV | 143 mV | 68 mV | 16 mV | extracted core |
+| mirror_headroom, least Vsd less the device's own Vdsat | at least 0 mV | 79.6 mV | 54.2 mV | 112.4 mV | extracted core |
 | one_state, sign changes of v(tap) - v(vsense) | exactly 1 | 1 | 1 | 1 | extracted core |
 | uic_settling, ladder current after a uic start | at most 1 % | 0.004 % | 0.040 % | 0.003 % | extracted core |
 | follower_margin, the element's follower loop | at least 55 deg | 87.0 deg | 88.3 deg | 85.8 deg | extracted core |
