@@ -220,7 +220,7 @@ In the CI run of revision de7a6e4, with the equal-length ladder, converter_op at
 
 The model bench's .noise estimate gave the mirror 31 % of 9.3 counts rms at tt with a 1 Hz lower bound, nearly all of it flicker of the ladder and oscillator legs' 6/1 um main devices. Those two legs reach the count at full weight, because the loop moves pg to cancel the ladder leg's noise and so carries it into the oscillator leg. Every main unit is now 6/12 um and runs at a gm/ID near 8.4 /V at tt instead of 21 /V, which gives about 51 times less flicker power for each unit at 1 uA (a scratch operating point of one diode-connected device at tt and 27 C read Sfl/ID² of 3.9e-8 and 7.5e-10 /Hz at 1 Hz). The element leg is a fifth of a unit (1.2/12 um) and the cascodes are 8/1 um. The gate capacitance on pg is 3.6 to 3.9 pF over the corners and codes (sum of cgg of every pg device in the converter operating point, schematic).
 
-On the extracted core the model bench (`signoff sim signoff/hibtherm.toml model --corner tt`) gives 7.81 counts rms with the 1 Hz bound and a mirror share of 0.93 %, so the mirror contributes 0.75 counts rms, against 5.2 counts before. The ladder and oscillator legs make 95 % of that, the element leg 5 %. From 1 Hz to 1 mHz the flicker integral grows by a factor of about 2.5, which puts the mirror near 1.2 counts rms at 1 mHz. The OTA makes nearly all of the rest.
+On the extracted core the model bench (`signoff sim signoff/hibtherm.toml model --corner tt`) gives 7.81 counts rms with the 1 Hz bound and a mirror share of 0.93 %, so the mirror contributes 0.75 counts rms, against 5.2 counts before. The ladder and oscillator legs make 95 % of that, the element leg 5 %. At slow_cold and fast_hot the same bench gives 6.62 and 9.34 counts rms with mirror shares of 1.00 and 0.87 %, which is 0.66 and 0.87 counts from the mirror. From 1 Hz to 1 mHz the flicker integral grows by a factor of about 2.5, which puts the mirror near 1.2 counts rms at 1 mHz. The OTA makes nearly all of the rest.
 
 ### Cascode bias from a replica
 
