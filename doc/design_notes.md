@@ -258,4 +258,6 @@ A scratch DC sweep of the converter from 30 to 110 C at fast_hot (ff, bcs passiv
 | oscillator leg against ladder leg, former mirror | | -93 ppm | -117 ppm | about -0.01 C |
 | gate current onto vsense | -19 ppm | -19 ppm | -19 ppm | none |
 
-The bend is the OTA's input offset, which grows faster than linearly above 90 C at ff. The reset switch's leakage bends the other way by about a third as much. The mirror's copy ratio moves by 24 ppm between 90 and 110 C with either mirror, so the mirror is not the cause. Removing the OTA's three power-down devices from a scratch copy left the offset's bend as it was (+1.03 C), so it comes from the OTA's core. The OTA is being redesigned on its own, and nothing was changed here.
+The bend is the OTA's input offset, which grows faster than linearly above 90 C at ff. The reset switch's leakage bends the other way by about a third as much. The mirror's copy ratio moves by 24 ppm between 90 and 110 C with either mirror, so the mirror is not the cause. Removing the OTA's three power-down devices from a scratch copy left the offset's bend as it was (+1.03 C), so it comes from the OTA's core. Its growth follows the OTA's gain, which falls as it heats: at fast_hot the loop bench reads a DC loop gain of 54.1 dB at 27 C and 49.3 dB at 110 C at code 0, and a tap error of 0.61 and 1.31 mV at code 63 (`signoff sim signoff/hibtherm.toml loop --corner fast_hot`, extracted core). The OTA is being redesigned on its own, and nothing was changed there.
+
+The new mirror moves pg, the OTA's output, and the sweep read a smaller offset bend with it (0.29 mV from 90 to 110 C against 0.44 mV with the former mirror, both on their schematics). The trim bench at fast_hot on the extracted core (`signoff sim signoff/hibtherm.toml trim --corner fast_hot`) now reads -0.16, -0.16 and -0.44 C at 90 C and 0.06, 0.26 and 0.14 C at 110 C at 1.08, 1.2 and 1.32 V, so the step from 90 to 110 C is 0.22 to 0.59 C, against about 0.8 C before. residual_c is 0.65 C there, at -40 C and 1.2 V, and supply_shift_c 0.16 C.
