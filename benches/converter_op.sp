@@ -119,7 +119,7 @@ foreach code 0 32 63
   echo "code $code: vsd main $&vsd_main_loop $&vsd_main_osc $&vsd_main_cmp $&vsd_main_ota element $&vsd_elem"
   echo "code $code: pc $&pc_v ielem $&ielem_v"
 
-* margin of each main and cascode device over its own saturation voltage
+* benches/converter_op.py adds a margin line for each main and cascode device after the next line
 * mirror device margins
 
 * branch currents
