@@ -240,7 +240,7 @@ These come from `signoff sim signoff/hibtherm.toml converter_op --corner CORNER`
 
 The element leg stays without a cascode. At slow_cold and code 0 the follower lifts ielem to 0.83 V, which leaves 0.25 V across the leg against a saturation voltage of 0.19 V for the main device alone. The 12 um channel holds its current instead. From 1.08 to 1.32 V at slow_cold, -40 C and code 32, vsense rose 0.060 mV with the former mirror and 0.022 mV with the new one (converter_op with `--at vdd=1.08,1.32`, former mirror on its schematic, new mirror extracted). The OTA's offset moved 0.14 mV over the same range, so it is now the larger part of the loop current's supply dependence. pg follows VDDA one for one, so the OTA's output must swing 0.24 V over the supply range, and its finite gain shows up as that offset.
 
-On the extracted core the trim bench at slow_cold (`signoff sim signoff/hibtherm.toml trim --corner slow_cold`) gives supply_shift_c = 1.47 C at 27 C and residual_c = 1.74 C. From 1.08 to 1.32 V the reading moved 1.36 C at -40 C, against 1.52 C before, and 1.51 C at 30 C, against 1.47 C. The element leg's share of the shift is gone, but the aim of 1.0 C is not reached, because the rest comes from the OTA's offset and the oscillator.
+On the extracted core the trim bench at slow_cold (`signoff sim signoff/hibtherm.toml trim --corner slow_cold`) gives supply_shift_c = 1.47 C at 27 C and residual_c = 1.74 C. From 1.08 to 1.32 V the reading moved 1.36 C at -40 C, against 1.52 C before, and 1.51 C at 30 C, against 1.47 C. The element leg's share of the shift is gone, but the aim of 1.0 C is not reached, because the rest comes from the OTA's offset and the oscillator. At tt the same bench gives supply_shift_c = 0.63 C, residual_c = 0.89 C and code 29 (`signoff sim signoff/hibtherm.toml trim --corner tt`, extracted core).
 
 ### Start-up timer after the new units
 
