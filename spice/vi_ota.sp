@@ -12,19 +12,26 @@ XMNP pb iota vssa vssa sg13_lv_nmos w=0.6u l=2u ng=1
 XMPB pb pb vdda vdda sg13_lv_pmos w=2u l=2u ng=1
 
 * input pair, 0.3 uA tail
-* The inn device is kept small because its gate leakage lands on vsense.
+* 24 um2 a side keeps the inn gate current below 0.01 % of the
+* element current at ff and 110 C, where the pair's gate overlap tunnelling grows.
 XMPT tail pb vdda vdda sg13_lv_pmos w=4u l=2u ng=2
-XMIP x inp tail vdda sg13_lv_pmos w=2u l=1u ng=1
-XMIN m inn tail vdda sg13_lv_pmos w=2u l=1u ng=1
-XMLM m m vssa vssa sg13_lv_nmos w=1u l=2u ng=1
-XMLX x m vssa vssa sg13_lv_nmos w=1u l=2u ng=1
+XMIP x inp tail vdda sg13_lv_pmos w=12u l=2u ng=2
+XMIN m inn tail vdda sg13_lv_pmos w=12u l=2u ng=2
+
+* mirror load, long so that its flicker and gm stay small
+* W/L = 1/3 keeps m near 0.13 V at ff and 110 C, where the loads need 4 UT of drain
+* voltage, and low enough at ss and -40 C for the pair to stay saturated.
+XMLM m m vssa vssa sg13_lv_nmos w=6u l=18u ng=2
+XMLX x m vssa vssa sg13_lv_nmos w=6u l=18u ng=2
 
 * second stage, 1.8 uA
+* XMN2 runs at the loads' current density, so x sits at m and the first stage has no
+* systematic offset.
 XMP2 out pb vdda vdda sg13_lv_pmos w=24u l=2u ng=12
-XMN2 out x vssa vssa sg13_lv_nmos w=12u l=2u ng=12
+XMN2 out x vssa vssa sg13_lv_nmos w=24u l=6u ng=4
 
-* Miller capacitor 1.3 pF
-XCC out x cap_cmim w=29.4u l=29.4u
+* Miller capacitor 3 pF, sized for up to 8 pF of mirror gates on out
+XCC out x cap_cmim w=45u l=45u
 
 * power down
 XMOFF1 pb en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
