@@ -31,7 +31,8 @@ XMP2 out pb vdda vdda sg13_lv_pmos w=24u l=2u ng=12
 XMN2 out x vssa vssa sg13_lv_nmos w=24u l=6u ng=4
 
 * Miller capacitor 3 pF, sized for up to 8 pF of mirror gates on out
-XCC out x cap_cmim w=45u l=45u
+* The top plate is on x, so that the bottom plate's substrate capacitance loads out.
+XCC x out cap_cmim w=45u l=45u
 
 * power down
 XMOFF1 pb en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
