@@ -236,6 +236,8 @@ The Miller capacitor is now 3 pF (45 × 45 um). With 8 pF added on pg the loop b
 | inn gate current at ff, 110 C (element bench, scratch copy printing 110 C) | | 25.4 pA, 0.0092 % |
 | Supply current at tt (sensor bench) | 12.89 uA | 13.06 uA |
 
+On the extracted core at tt the loop bench read a margin of at least 108.4 deg with crossovers near 420 kHz, and the model bench 5.60 counts with the OTA's share at 12.0 % (1.94 counts), both with the drawn OTA (`signoff sim signoff/hibtherm.toml loop --corner tt` and `signoff sim signoff/hibtherm.toml model --corner tt`).
+
 The OTA's 1.95 counts at tt is above the 1.1 counts that its half of a 2.5-count budget at 1 mHz allows. Meeting both the noise budget and the 0.01 % gate current with a plain thin-oxide pair is not possible at ff and 110 C, so either the gate current limit is restated or the OTA is chopped.
 
 In the first layout the load row, 118 um long with ties at its ends only, failed LU.b (N+ active more than 20 um from a substrate tie). A ptap1 now sits on the row's VSSA rail above each unit.
