@@ -12,13 +12,13 @@ XMNP pb iota vssa vssa sg13_lv_nmos w=0.6u l=2u ng=1
 XMPB pb pb vdda vdda sg13_lv_pmos w=2u l=2u ng=1
 
 * input pair, 0.3 uA tail
-* 24 um2 a side keeps the inn gate current below 0.01 % of the
-* element current at ff and 110 C, where the pair's gate overlap tunnelling grows.
+* 24 um2 a side is about the most that keeps the inn gate current below 0.01 % of the
+* element current at ff and 110 C, where the gate overlap tunnelling grows with area.
 XMPT tail pb vdda vdda sg13_lv_pmos w=4u l=2u ng=2
 XMIP x inp tail vdda sg13_lv_pmos w=12u l=2u ng=2
 XMIN m inn tail vdda sg13_lv_pmos w=12u l=2u ng=2
 
-* mirror load, long so that its flicker and gm stay small
+* mirror load, 108 um2 a side for low flicker
 * W/L = 1/3 keeps m near 0.13 V at ff and 110 C, where the loads need 4 UT of drain
 * voltage, and low enough at ss and -40 C for the pair to stay saturated.
 XMLM m m vssa vssa sg13_lv_nmos w=6u l=18u ng=2
