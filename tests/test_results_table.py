@@ -36,21 +36,21 @@ def test_worst_of_each_corner_either_order(tmp_path):
                                f"phase_margin,slow_cold temp=-40,95.3,deg,schematic\n"
                                f"phase_margin,slow_cold temp=110,60.1,deg,schematic\n")
         text = table(ROWS, read_values(path))
-        assert cells(text, "residual") == ["residual", "at most 2.500 C", "1.200", "no value", "no value"]
-        assert cells(text, "phase_margin")[3] == "60.10"
+        assert cells(text, "residual") == ["residual", "at most 2.5 C", "1.2", "no value", "no value"]
+        assert cells(text, "phase_margin")[3] == "60.1"
 
 
 def test_samples_print_their_range(tmp_path):
     path = write(tmp_path, "".join(f"residual_mismatch,tt sample {index},{value},C,schematic\n"
                                    for index, value in enumerate((0.9, 0.16, 1.2))))
     text = table(ROWS, read_values(path))
-    assert cells(text, "residual_mismatch")[2:] == ["0.1600 to 1.200", "not judged", "not judged"]
+    assert cells(text, "residual_mismatch")[2:] == ["0.16 to 1.2", "not judged", "not judged"]
 
 
 def test_rows_without_values_are_left_out(tmp_path):
     text = table(ROWS, read_values(write(tmp_path, "one_state,tt temp=27,1.0,changes,schematic\n")))
     assert "residual" not in text
-    assert cells(text, "one_state")[1:3] == ["1.000 to 1.000 changes", "1.000"]
+    assert cells(text, "one_state")[1:3] == ["1 to 1 changes", "1"]
 
 
 @pytest.mark.parametrize("text", ["residual,tt,abc,C,schematic\n", "residual,nokit,1.0,C,schematic\n", ""])

@@ -58,10 +58,7 @@ def read_values(path):
 
 
 def number(value):
-    if value == 0:
-        return "0"
-    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
-    return f"{value:.{min(digits, 4)}f}"
+    return f"{value:.4g}"
 
 
 def limit_text(spec):
