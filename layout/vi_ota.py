@@ -186,7 +186,7 @@ def main():
     block.via(TOP_PLATE_X, x_e, "Metal1", "Metal3")
 
     # place the second-stage NMOS
-    n2 = Mos(block, "nmos", "24u", "6u", 4, 0.0, ROW_F)
+    n2 = Mos(block, "nmos", "20u", "6u", 4, 0.0, ROW_F)
     rail_f = ROW_F + 6.93
     drain_f = ROW_F - 0.65
     n2.up(range(0, 5, 2), rail_f)

@@ -25,10 +25,10 @@ XMLM m m vssa vssa sg13_lv_nmos w=6u l=18u ng=2
 XMLX x m vssa vssa sg13_lv_nmos w=6u l=18u ng=2
 
 * second stage, 1.8 uA
-* XMN2 runs at the loads' current density, so x sits at m and the first stage has no
-* systematic offset.
+* XMN2 runs a little below the loads' current density to make up for its shorter length,
+* so that x sits at m from 30 to 110 C at ff and the offset does not bend up when hot.
 XMP2 out pb vdda vdda sg13_lv_pmos w=24u l=2u ng=12
-XMN2 out x vssa vssa sg13_lv_nmos w=24u l=6u ng=4
+XMN2 out x vssa vssa sg13_lv_nmos w=20u l=6u ng=4
 
 * Miller capacitor 3 pF, sized for up to 8 pF of mirror gates on out
 * The top plate is on x, so that the bottom plate's substrate capacitance loads out.
