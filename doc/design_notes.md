@@ -236,7 +236,9 @@ The Miller capacitor is now 3 pF (45 × 45 um). With 8 pF added on pg the loop b
 | inn gate current at ff, 110 C (element bench, scratch copy printing 110 C) | | 25.4 pA, 0.0092 % |
 | Supply current at tt (sensor bench) | 12.89 uA | 13.06 uA |
 
-On the extracted core at tt the loop bench read a margin of at least 108.4 deg with crossovers near 420 kHz, and the model bench 5.60 counts with the OTA's share at 12.0 % (1.94 counts), both with the drawn OTA (`signoff sim signoff/hibtherm.toml loop --corner tt` and `signoff sim signoff/hibtherm.toml model --corner tt`).
+The table's figures and the open-loop gains above were taken with a 24/6 um second-stage NMOS. At ff that device left x 18 mV below m, and with the loads near 4 UT of drain voltage when hot, the OTA's offset rose 0.35 mV above its line through 30 and 90 C at 110 C and 1.32 V (scratch loop deck, schematic), 0.04 mV more than the first design's. The trim bench at fast_hot on the extracted core then read a residual of 1.52 C, at 110 C and 1.08 V, with the errors at 110 C 1.1 to 1.4 C above those at 90 C. This offset is the OTA's part of the bend of the trimmed error above 90 C at fast_hot. A 20/6 um device puts x within 1.1 mV of m from 30 to 110 C and keeps the offset within 0.02 mV of its line. The trim bench at fast_hot then read 1.44 C, with the 110 C errors 0.75 to 0.91 C below those at 90 C, so what remains of the bend comes from other blocks and has the other sign (`signoff sim signoff/hibtherm.toml trim --corner fast_hot`, extracted). supply_shift read 0.87 C at fast_hot with both devices, and 0.04 C at tt and 0.83 C at slow_cold with the 24/6 um device.
+
+With the 20/6 um device and the extracted OTA, `signoff run signoff/vi_ota.toml` gives 70.6, 72.4 and 63.7 dB at tt, slow_cold and fast_hot. At tt the loop bench read a margin of at least 110.2 deg with crossovers near 430 kHz, and the model bench 5.58 counts with the OTA's share at 12.1 % (1.94 counts), both on the extracted core (`signoff sim signoff/hibtherm.toml loop --corner tt` and `signoff sim signoff/hibtherm.toml model --corner tt`).
 
 The OTA's 1.95 counts at tt is above the 1.1 counts that its half of a 2.5-count budget at 1 mHz allows. Meeting both the noise budget and the 0.01 % gate current with a plain thin-oxide pair is not possible at ff and 110 C, so either the gate current limit is restated or the OTA is chopped.
 
