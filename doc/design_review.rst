@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, budgets and run time). A second reading of the plan added the case R2-1. The first circuit was then run as it stood (RV rows), and the revised plan was read again by hand (CR rows). The table keeps each finding, the fix that the design carries and the bench, test or run that covers it. Where a figure is not met yet, it stands in ``signoff/pending`` with its value.
+The plan was reviewed before design work by working concrete cases through it (headroom, range, stability and start-up at the worst corner, budgets and run time). A second reading of the plan added the case R2-1. The first circuit was then run as it stood (RV rows), and the revised plan was read again by hand (CR rows). The built design was then reviewed against noise, the reference, recovery and its layout (NR rows). The table keeps each finding, the fix that the design carries and the bench, test or run that covers it. Where a figure is not met yet, it stands in ``signoff/pending`` with its value.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +158,73 @@ The plan was reviewed before design work by working concrete cases through it (h
      - serious
      - The element leg has no cascode, and the follower is long and narrow, so ielem stays near 0.77 V at ss and -40 C.
      - Row ``mirror_headroom`` (the element leg's source-drain voltage is one of the devices judged) and ``ielem_m40_v`` from ``benches/element.sp``.
+   * - NR-1
+     - The count carries flicker noise that the silent transient hides: 9.3 counts rms from 1 Hz at tt, two thirds from the OTA's 2/1 um input pair and one third from the mirror. The trim carries insertion noise to -40 C with a gain of 2.46, so a part trimmed with one conversion per code reads about 1.0 C rms off there.
+     - serious
+     - The mirror's main units are 6/12 um at a gm/ID near 8.4 /V, and the OTA's pair is 12/2 um with 6/18 um loads. The count noise fell to 3.6 counts rms from 1 mHz at tt. The OTA still gives about 70 % of it, and the 0.1 C row stays open (see NR-8). The trim averages four conversions at each code.
+     - Rows ``count_noise`` (model bench) and ``noise_residual`` (trim bench) at every corner, ``tests/test_noise.py``, and ``tests/test_trim.py`` for repeated counts.
+   * - NR-2
+     - A mirror unit at a lower gm/ID needs more source-drain voltage than the weak-inversion bias diode leaves at fast_hot, and a headroom row in weak-inversion terms would pass a device in triode.
+     - serious
+     - pc comes from a replica of the main unit at its own current density. The headroom row judges each leg device's Vsd less its own saturation voltage.
+     - Row ``mirror_headroom`` (``benches/converter_op.py``) at codes 0, 32 and 63, every corner, and ``tests/test_converter_op.py``.
+   * - NR-3
+     - The count goes as T/vref, so a linear reference drift leaves alpha (T - 30)(T - 90) after trim, and a bandgap's parabola within a 0.1 % box leaves about 0.5 C.
+     - serious
+     - The datasheet states vref's limits (straight-line deviation, temperature coefficient, line regulation, source impedance, decoupling). The model takes a linear and a parabolic drift.
+     - The model bench prints ``vref_linear_residual_c`` and ``vref_parabola_residual_c``, ``hibtherm-model --vref-alpha --vref-box``, and ``tests/test_model.py``.
+   * - NR-4
+     - A supply dip with en tied high might leave the converter at zero current, and a watchdog that samples osc_out at 1 MHz misses its pulses.
+     - serious
+     - The recovery bench shows that the loop restarts by itself, because vsense and pg hold a few pA through a dip to 0.5 V. The counter's watchdog counts osc edges in a 3-bit Gray counter and flags the conversion, rather than holding the analog enable.
+     - Row ``recovery`` (``benches/recovery.sp``) at -40 and 110 C at every corner, and the fault ``tests/faults/startup_hold_polarity.patch``.
+   * - NR-5
+     - A conversion that spans an outage returned a count 0.7 % low with done high, and a silent oscillator held the counter until rst_n.
+     - serious
+     - An oscillator stop or a low en during a window ends the conversion with error high and count 0. The hand-back gives up after 16 clk_ref cycles.
+     - Rows ``logic_bench`` and ``logic_reset`` (outage mid-window, en low, silent oscillator, outage over the hand-back, each followed by a normal conversion).
+   * - NR-6
+     - A noise and mismatch row on the model's nominal error would pass where the transistors' error is three times larger.
+     - serious
+     - The noise-aware row adds three times the noise that the insertions and the reading carry to the trim bench's own error at each temperature and supply, with the noise from the trim bench's own .noise at the chosen code.
+     - Row ``noise_residual``, ``hibtherm/noise.py`` and ``tests/test_noise.py``.
+   * - NR-7
+     - The estimate started at 1 Hz, while insertions are minutes apart and a part lives ten years.
+     - serious
+     - The count noise is integrated from 1 mHz. Flicker from 3 nHz to 1 mHz is printed as a drift estimate.
+     - The model bench prints ``count_noise_counts``, ``count_noise_c``, ``drift_noise_counts`` and ``drift_noise_c``.
+   * - NR-8
+     - Degenerated NMOS loads at a third of the pair's gm and a much larger pair raise the Miller capacitor and the gate current onto vsense.
+     - moderate
+     - A degenerated OTA latched into a second state with nine times its tail current, and a pair above about 28 um2 a side breaks the 0.01 % gate-current target at ff and 110 C, so the loads are long (6/18 um) instead and the pair is 24 um2 a side. The Miller capacitor is 3 pF and the second stage keeps its 1.8 uA. Chopping, or a thick-oxide pair, remains to be tried.
+     - ``signoff run signoff/vi_ota.toml`` (row ``dc_gain``), rows ``phase_margin`` and ``uic_settling``, and doc/design_notes.md.
+   * - NR-9
+     - Drawing the oscillator could slow conversions by half and push CI past 30 min.
+     - serious
+     - Not part of this work. The README records each CI run's wall time and CPU.
+     - README, Run time.
+   * - NR-10
+     - A first conversion in a duty-cycled mode cannot be judged on a full window, and a floored fast-window offset biases the reading.
+     - moderate
+     - Not part of this work.
+     - None yet.
+   * - NR-11
+     - The README's main command failed in a fresh clone and printed an untrimmed reading.
+     - serious
+     - ``make reading`` builds the counter and the extracted core and converts at 27 C with the typical part's codes (``hibtherm/typical_trim.json``), printing the trimmed reading beside the count.
+     - Run in a fresh clone with an empty HOME, and ``tests/test_reading.py``.
+   * - NR-12
+     - Metal over odd ladder columns only, base segments of another width, single-finger OTA loads without dummies, the Miller capacitor's bottom plate on the first-stage node, a netlist reduction that grounds coupling by default and drops devices uncounted, and unreadable layout pictures.
+     - moderate
+     - Metal2 runs over every unit column and both dummies. The base is 89 unit segments and a parallel pair. The OTA's loads are ABBA with dummies and the Miller capacitor's bottom plate is on out. The reduction grounds coupling only with --grounded and fails when the shorted devices it drops differ from the dummies that the layout script drew. The pictures share one scale and carry a scale bar and a legend, with close views of the mirror's centre and the ladder's end.
+     - ``signoff run`` of each drawn block (DRC, LVS, own row), ``tests/test_reduce_netlist.py`` and ``make pictures``.
+   * - NR-13
+     - Each oscillator reset kicks pg and leaves ripple on the ladder current, and the loop bench's operating point at tt, -40 C needed the transient fallback.
+     - minor
+     - The loop bench's pg sweep starts 0.1 V below VDDA, off the open copy's zero-current point, which needed the fallback. The startup bench prints the ripple of each case.
+     - Row ``direct_operating_point`` (``benches/op_check.py`` counts the fallbacks in the loop bench's log) and the startup bench's ``ripple_a_pct`` and ``ripple_b_pct``.
+   * - NR-14
+     - At fast_hot the trimmed error bent up by about 0.8 C from 90 to 110 C.
+     - serious
+     - A DC sweep at ff named the OTA's input offset as the cause (+0.91 C at 110 C), growing as the OTA's gain fell, with the reset switch's leakage bending the other way (-0.35 C). The OTA's second stage now sits at the loads' density, so the offset stays within 0.02 mV of a straight line. The remaining bend has the other sign.
+     - The trim bench at fast_hot and the sweep recorded in doc/design_notes.md.

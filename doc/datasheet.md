@@ -23,11 +23,13 @@ The analog top (hibtherm_analog) and the counter together form the macro.
 | trim_slope[5:0] (s0..s5) | input | VDDA logic | Slope code, s0 is the least significant bit. Hold it static while converting |
 | osc_out | output | VDDA logic | Oscillator output, near 2 MHz at 27 C. The counter counts its rising edges. The benches load it with 10 fF |
 | clk_ref | input | digital | 1 MHz reference clock that times the window |
-| rst_n | input | digital | Asynchronous reset, active low. Clears count and done |
+| rst_n | input | digital | Asynchronous reset, active low. Clears count, done and error |
+| en (counter) | input | digital | The analog enable as the counter sees it. A low level during a conversion spoils it |
 | start | input | digital, synchronous to clk_ref | A rising edge starts a conversion. An edge during a conversion is ignored |
 | trim_offset[15:0] | input | digital | Offset code in two's complement, sampled at the start edge |
 | count[15:0] | output | digital | Result D = N + trim_offset, held until the next result |
 | done | output | digital | High while count holds a new result. Low from a start edge until the result arrives |
+| error | output | digital | Asserted with done when the conversion was spoilt. count then reads 0 |
 
 ## Operating conditions
 
@@ -76,7 +78,9 @@ After trim one count is about 1/25 C. The worst step of one count over the range
 4. The window closes after 4.096 ms. Once the gate has passed back from the oscillator domain (a few osc_out and clk_ref cycles), count takes the result and done rises. A conversion therefore takes about 4.1 ms.
 5. Read count while done is high. It holds until the next start.
 
-If osc_out stops (en low during a conversion), done stays low until the next reset. A start edge seen during a conversion is ignored, so a window is never cut short.
+A conversion is spoilt when en falls or osc_out stops at any time from the start edge to the hand-back. The counter watches osc_out through a 3-bit Gray count of its edges, synchronised into the clk_ref domain, and takes two clk_ref cycles without a change as a stop. A spoilt conversion still runs its full window, then raises done and error together with count at 0. If the oscillator never hands the count back, the counter gives up 16 clk_ref cycles after the window and ends with error. The next start edge converts normally. A start edge seen during a conversion is ignored, so a window is never cut short.
+
+After a dip of VDDA the converter restarts by itself with en held high. The recovery row below gives the time from VDDA's return to the settled ladder current after a 10 us dip to 0.5 V.
 
 ## Trim procedure
 
