@@ -4,7 +4,7 @@ hibtherm pmos mirror copy error of the oscillator leg against the ladder leg
 Vdd vdda 0 {vdd}
 
 * pg from a unit diode fed through a resistor, trimmed below to 1 uA in the ladder leg
-XMR pg pg vdda vdda sg13_lv_pmos w=6u l=12u ng=1
+XMR pg pg vdda vdda sg13_lv_pmos w=6u l=1u ng=1
 Rref pg 0 700k
 
 Xmirror vdda 0 pg iloop iosc icmp iota ielem pmos_mirror

@@ -120,8 +120,19 @@ foreach case 0 1
       if tfirst gt tend
         let tfirst = tstay
       end
-      meas tran iemin min i(vae) from=$&tstay to=$&tend
-      meas tran iemin_first min i(vae) from=$&tfirst to=$&tend
+      * A first pass that ends below 90 % would leave an empty window, which reads 0.
+      * Start both windows no later than the settling window, which changes nothing in
+      * a settled run, because that needs tstay before tw0.
+      let tfrom = tstay
+      if tfrom gt tw0
+        let tfrom = tw0
+      end
+      let tfrom_first = tfirst
+      if tfrom_first gt tw0
+        let tfrom_first = tw0
+      end
+      meas tran iemin min i(vae) from=$&tfrom to=$&tend
+      meas tran iemin_first min i(vae) from=$&tfrom_first to=$&tend
 
       * Settled: above 90 % for good before the window; in the window, ripple
       * below 25 %, the halves within 0.5 % of each other and the OTA inputs

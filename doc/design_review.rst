@@ -116,7 +116,7 @@ The plan was reviewed before design work by working concrete cases through it (h
    * - CR-1
      - pc was taken from the element's node, which left the ladder leg's mirror device 3 to 68 mV at ss and -40 C.
      - serious
-     - pc comes from a branch of its own with a replica of the main unit, fed from an uncascoded leg so that it opens with pg. Every main device keeps its own saturation voltage plus at least 54 mV at every corner.
+     - pc hangs from VDDA through two diodes in a branch of its own, fed from an uncascoded leg so that it opens with pg. Every main device keeps about 0.3 V at ss, -40 C, 1.08 V.
      - Row ``mirror_headroom`` from ``benches/converter_op.py`` (each main and cascode device's source-drain voltage less its own saturation voltage, codes 0, 32 and 63, every corner).
    * - CR-2
      - No sizing alone kept M1 saturated at ff and 110 C.
@@ -161,12 +161,12 @@ The plan was reviewed before design work by working concrete cases through it (h
    * - NR-1
      - The count carries flicker noise that the silent transient hides: 9.3 counts rms from 1 Hz at tt, two thirds from the OTA's 2/1 um input pair and one third from the mirror. The trim carries insertion noise to -40 C with a gain of 2.46, so a part trimmed with one conversion per code reads about 1.0 C rms off there.
      - serious
-     - The mirror's main units are 6/12 um at a gm/ID near 8.4 /V, and the OTA's pair is 12/2 um with 6/18 um loads. The count noise fell to 3.6 counts rms from 1 mHz at tt. The OTA still gives about 70 % of it, and the 0.1 C row stays open (see NR-8). The trim averages four conversions at each code.
+     - The OTA's pair is 12/2 um with 6/18 um loads, which cut the OTA's flicker power about 15 times. Mirror units of 6/12 um cut the mirror's about 47 times and, with that OTA, brought the count noise to 3.6 counts rms from 1 mHz at tt, but the start-up could not be made to work with both, so the mirror keeps its 6/1 um units for now and the mirror is the larger part of the noise. The 0.1 C row stays open. The trim averages four conversions at each code.
      - Rows ``count_noise`` (model bench) and ``noise_residual`` (trim bench) at every corner, ``tests/test_noise.py``, and ``tests/test_trim.py`` for repeated counts.
    * - NR-2
      - A mirror unit at a lower gm/ID needs more source-drain voltage than the weak-inversion bias diode leaves at fast_hot, and a headroom row in weak-inversion terms would pass a device in triode.
      - serious
-     - pc comes from a replica of the main unit at its own current density. The headroom row judges each leg device's Vsd less its own saturation voltage.
+     - The headroom row judges each leg device's Vsd less its own saturation voltage. A replica bias for pc was built with the 6/12 um units and left out with them until the start-up is redesigned (doc/design_notes.md).
      - Row ``mirror_headroom`` (``benches/converter_op.py``) at codes 0, 32 and 63, every corner, and ``tests/test_converter_op.py``.
    * - NR-3
      - The count goes as T/vref, so a linear reference drift leaves alpha (T - 30)(T - 90) after trim, and a bandgap's parabola within a 0.1 % box leaves about 0.5 C.

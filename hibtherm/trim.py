@@ -117,11 +117,10 @@ def curvature(tc1=RPPD_TC1, tc2=RPPD_TC2, dead_time_fraction=0.0, centre_c=None)
 
 # Curvature constant of the whole converter
 # Fitted to conversions at code 32 from -40 to 110 C at tt and 1.2 V on the extracted
-# core by `signoff sim signoff/hibtherm.toml sweep --corner tt` (kappa_per_k 1.1266e-4, fit error
-# 0.43 C at 110 C, base of unit segments, 6/12 um mirror units, 12/2 um OTA pair). It is a third of
-# the rppd's 3.4e-4 per kelvin that curvature() gives, because the element's own curvature
-# cancels part of it.
-KAPPA = 1.13e-4
+# core by `signoff sim signoff/hibtherm.toml sweep --corner tt` (kappa_per_k 1.9884e-4, fit error
+# 0.39 C, base of unit segments, 12/2 um OTA pair). It is less than the rppd's 3.4e-4 per kelvin
+# that curvature() gives, because the element's own curvature cancels part of it.
+KAPPA = 1.99e-4
 
 
 def linear_reading_c(d):

@@ -10,21 +10,21 @@ LINE = 0.3
 TRACK = 0.4
 GAP = 0.92
 
-# Drain strip order of the main row, one strip per pair of 1.5 x 12 um fingers.
+# Drain strip order of the main row, one strip per pair of 1.5 um fingers.
 # Every leg has its centroid at the middle of the row.
 MAIN_ORDER = ["yc", "yc", "ya", "yc", "yl", "yo", "yo", "yl", "yc", "ya", "yc", "yc"]
 
-# Cascode groups from left to right: (source net, drain net, fingers of 4 x 1 um)
+# Cascode groups from left to right: (source net, drain net, fingers of 2 um)
 CASCODES = [("yc", "icmp", 4), ("yl", "iloop", 2), ("yo", "iosc", 2), ("ya", "iota", 2), ("yc", "icmp", 2)]
 
 ROW_MAIN = 0.0
 RAIL = 2.45
 Y_TRACKS = {"yl": -0.8, "yo": -1.5, "ya": -2.2, "yc": -2.9}
 CASCODE_TOP = -4.7
-CASCODE_Y = CASCODE_TOP - 4.0
+CASCODE_Y = CASCODE_TOP - 2.0
 SOURCE_BAR = CASCODE_TOP + 1.0
-OUT_TRACKS = {"iloop": -9.5, "iosc": -10.2, "icmp": -10.9, "iota": -11.6}
-NMOS_Y = -13.0
+OUT_TRACKS = {"iloop": -7.5, "iosc": -8.2, "icmp": -8.9, "iota": -9.6}
+NMOS_Y = -9.0
 VSS_RAIL = NMOS_Y - 0.65
 
 
@@ -54,11 +54,10 @@ def main():
     tracks = {name: [] for name in list(Y_TRACKS) + list(OUT_TRACKS)}
 
     # place the main row as dummy, 24 fingers, dummy
-    dummy_left = Mos(block, "pmos", "1.5u", "12u", 1, 0.0, ROW_MAIN, bare=True)
-    main_x = active_width(1, 12.0) + GAP
-    units = Mos(block, "pmos", "36u", "12u", 24, main_x, ROW_MAIN)
-    right_x = main_x + active_width(24, 12.0) + GAP
-    dummy_right = Mos(block, "pmos", "1.5u", "12u", 1, right_x, ROW_MAIN, bare=True)
+    dummy_left = Mos(block, "pmos", "1.5u", "1u", 1, 0.0, ROW_MAIN, bare=True)
+    main_x = active_width(1, 1.0) + GAP
+    units = Mos(block, "pmos", "36u", "1u", 24, main_x, ROW_MAIN)
+    dummy_right = Mos(block, "pmos", "1.5u", "1u", 1, main_x + active_width(24, 1.0) + GAP, ROW_MAIN, bare=True)
     for dummy in (dummy_left, dummy_right):
         tie_dummy(block, dummy, RAIL)
 
@@ -70,10 +69,9 @@ def main():
         block.via(units.centre(strip), Y_TRACKS[net], "Metal1", "Metal2")
         tracks[net].append(units.centre(strip))
 
-    # place the bias feed and the element leg left of the row, tops in line with it
-    feed_x = -GAP - active_width(1, 12.0)
-    feed = Mos(block, "pmos", "1.2u", "12u", 1, feed_x, ROW_MAIN + 0.3)
-    element = Mos(block, "pmos", "1.2u", "12u", 1, feed_x - GAP - active_width(1, 12.0), ROW_MAIN + 0.3)
+    # place the bias branch feed and the long element leg beside the left dummy, tops in line with the row
+    feed = Mos(block, "pmos", "1.2u", "1u", 1, -2.6, ROW_MAIN + 0.3)
+    element = Mos(block, "pmos", "4u", "4u", 1, -2.6 - GAP - active_width(1, 4.0), ROW_MAIN - 2.5)
     for device in (feed, element):
         device.up([0], RAIL)
     line(block, "Metal2", element.gate.x - 1.0, units.gate.y, units.gate.x, units.gate.y)
@@ -85,17 +83,17 @@ def main():
     line(block, "Metal2", element.gate.x - 1.0, ielem_y, element.centre(1), ielem_y)
 
     # place the cascode row under the main row, with a dummy at each end
-    span = 2 * (active_width(1, 1.0) + GAP) + GAP * (len(CASCODES) - 1)
-    span += sum(active_width(fingers, 1.0) for _, _, fingers in CASCODES)
-    x = main_x + active_width(24, 12.0) / 2 - span / 2
-    cascode_dummies = [Mos(block, "pmos", "4u", "1u", 1, x, CASCODE_Y, bare=True)]
-    x += active_width(1, 1.0) + GAP
+    span = 2 * (active_width(1, 0.5) + GAP) + GAP * (len(CASCODES) - 1)
+    span += sum(active_width(fingers, 0.5) for _, _, fingers in CASCODES)
+    x = main_x + active_width(24, 1.0) / 2 - span / 2
+    cascode_dummies = [Mos(block, "pmos", "2u", "0.5u", 1, x, CASCODE_Y, bare=True)]
+    x += active_width(1, 0.5) + GAP
     cascodes = []
     for source, drain, fingers in CASCODES:
-        device = Mos(block, "pmos", f"{4 * fingers}u", "1u", fingers, x, CASCODE_Y)
+        device = Mos(block, "pmos", f"{2 * fingers}u", "0.5u", fingers, x, CASCODE_Y)
         cascodes.append((device, source, drain))
-        x += active_width(fingers, 1.0) + GAP
-    cascode_dummies.append(Mos(block, "pmos", "4u", "1u", 1, x, CASCODE_Y, bare=True))
+        x += active_width(fingers, 0.5) + GAP
+    cascode_dummies.append(Mos(block, "pmos", "2u", "0.5u", 1, x, CASCODE_Y, bare=True))
 
     # join each cascode's sources and lift them to their track on Metal3
     for device, source, drain in cascodes:
@@ -128,26 +126,29 @@ def main():
         start = min(xs) - (1.5 if name in OUT_TRACKS else 0.3)
         block.wire("Metal2", start, y, max(xs) + 0.3, y, TRACK)
 
-    # place the replica unit right of the row, drain down to r
-    replica_x = right_x + active_width(1, 12.0) + GAP
-    replica = Mos(block, "pmos", "1.2u", "12u", 1, replica_x, ROW_MAIN + 0.3)
-    replica.up([0], RAIL)
-    r_y = replica.y - 0.6
-    replica.down([1], r_y)
+    # place the headroom diode at the end of the main row, drain down to bx
+    headroom_x = main_x + active_width(24, 1.0) + 2 * GAP + active_width(1, 1.0)
+    headroom = Mos(block, "pmos", "12u", "1u", 2, headroom_x, ROW_MAIN - 4.5)
+    headroom.up([0, 2], RAIL)
+    bx_y = headroom.y - 0.6
+    headroom.down([1], bx_y)
+    bar(block, headroom.gate.x - 0.2, headroom.strips[1][1], bx_y)
+    block.via(headroom.gate.x, headroom.gate.y, "Metal2", "Metal3")
+    line(block, "Metal3", headroom.gate.x, headroom.gate.y, headroom.gate.x, bx_y)
+    block.via(headroom.gate.x, bx_y, "Metal1", "Metal3")
 
-    # place the pc diode under it, gate in line with the replica's, source up to r
-    # The diode's narrow, long channel sets how far pc sits below a plain cascode copy.
-    pc_diode = Mos(block, "pmos", "0.3u", "6u", 1, replica_x, r_y - 1.5)
-    pc_diode.up([0], r_y)
-    bar(block, pc_diode.strips[0][0], replica.strips[1][1], r_y)
+    # place the pc diode under it, source up to bx
+    # Its gate contact sits right of the bx via stack to keep Metal2 spacing.
+    pc_diode = Mos(block, "pmos", "0.8u", "0.5u", 1, headroom.gate.x + 1.21, bx_y - 1.7)
+    pc_diode.up([0], bx_y)
     pc_drain_y = pc_diode.y - 0.6
     pc_diode.down([1], pc_drain_y)
     bar(block, pc_diode.gate.x - 0.2, pc_diode.strips[1][1], pc_drain_y)
     block.via(pc_diode.gate.x, pc_drain_y, "Metal1", "Metal2")
 
-    # place the NMOS pair under the feed, sources down to vssa
-    nmos_diode = Mos(block, "nmos", "1u", "4u", 1, feed_x + 5.0, NMOS_Y)
-    nmos_copy = Mos(block, "nmos", "1u", "4u", 1, 1.5, NMOS_Y)
+    # place the NMOS pair below the left group, sources down to vssa
+    nmos_diode = Mos(block, "nmos", "1u", "2u", 1, -6.0, NMOS_Y)
+    nmos_copy = Mos(block, "nmos", "1u", "2u", 1, -2.4, NMOS_Y)
     for device in (nmos_diode, nmos_copy):
         device.down([0], VSS_RAIL)
     line(block, "Metal2", nmos_diode.gate.x, nmos_diode.gate.y, nmos_copy.gate.x, nmos_copy.gate.y)
@@ -159,24 +160,21 @@ def main():
     block.box("Metal1", nmos_diode.gate.x - 0.2, nmos_diode.gate.y, nmos_diode.gate.x + 0.2, nb_y)
     feed.down([1], nb_y)
 
-    # run pc from the NMOS copy along the cascode gates to the pc diode and the replica's gate
+    # run pc from the NMOS copy along the cascode gates to the pc diode
     pc_y = cascodes[0][0].gate.y
     nmos_copy.up([1], pc_y)
     block.via(nmos_copy.centre(1), pc_y, "Metal1", "Metal2")
     line(block, "Metal2", nmos_copy.centre(1), pc_y, pc_diode.gate.x, pc_y)
-    line(block, "Metal2", pc_diode.gate.x, pc_y, pc_diode.gate.x, replica.gate.y)
+    line(block, "Metal2", pc_diode.gate.x, pc_y, pc_diode.gate.x, pc_drain_y)
 
     # draw the rails, the well and the ties
-    left, right = element.gate.x - 1.3, replica.strips[-1][1] + 1.4
+    left, right = element.gate.x - 1.3, headroom.strips[-1][1] + 1.4
     block.box("Metal1", left, RAIL - 0.2, right, RAIL + 0.2)
     bar(block, nmos_diode.gate.x - 1.2, nmos_copy.strips[1][1] + 1.5, VSS_RAIL)
-    block.box("NWell", left, CASCODE_Y - 0.6, right, RAIL + 1.4)
+    block.box("NWell", left, pc_diode.y - 0.4, right, RAIL + 1.4)
     ntap = block.device("ntap1", w="1u", l="1u")
-    x = left + 0.4
-    while x < right - 2.4:
+    for x in (left + 0.4, 10.0, 20.0, 30.0, right - 1.4):
         block.place(ntap, x, RAIL - 0.15)
-        x += 10.0
-    block.place(ntap, right - 1.4, RAIL - 0.15)
     ptap = block.device("ptap1", w="0.78u", l="0.78u")
     for x in (nmos_diode.gate.x - 1.1, nmos_copy.strips[1][1] + 0.6):
         block.place(ptap, x, VSS_RAIL - 0.39)

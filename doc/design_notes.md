@@ -232,6 +232,8 @@ With these changes the logic bench reads 0 failures and 0 unknown outputs (`sign
 
 ## A quieter mirror
 
+The mirror described in this section was built, drawn and measured, and then restored to its 6/1 um units, because the start-up could not be made to work with it and the quieter OTA together (see "The quieter mirror against the start-up" below). Its figures are kept here for the next attempt.
+
 The model bench's .noise estimate gave the mirror 31 % of 9.3 counts rms at tt with a 1 Hz lower bound, nearly all of it flicker of the ladder and oscillator legs' 6/1 um main devices. Those two legs reach the count at full weight, because the loop moves pg to cancel the ladder leg's noise and so carries it into the oscillator leg. Every main unit is now 6/12 um and runs at a gm/ID near 8.4 /V at tt instead of 21 /V, which gives about 51 times less flicker power for each unit at 1 uA (a scratch operating point of one diode-connected device at tt and 27 C read Sfl/ID² of 3.9e-8 and 7.5e-10 /Hz at 1 Hz). The element leg is a fifth of a unit (1.2/12 um) and the cascodes are 8/1 um. The gate capacitance on pg is 3.6 to 3.9 pF over the corners and codes (sum of cgg of every pg device in the converter operating point, schematic).
 
 On the extracted core the model bench (`signoff sim signoff/hibtherm.toml model --corner tt`) gives 7.81 counts rms with the 1 Hz bound and a mirror share of 0.93 %, so the mirror contributes 0.75 counts rms, against 5.2 counts before. The ladder and oscillator legs make 95 % of that, the element leg 5 %. At slow_cold and fast_hot the same bench gives 6.62 and 9.34 counts rms with mirror shares of 1.00 and 0.87 %, which is 0.66 and 0.87 counts from the mirror. From 1 Hz to 1 mHz the flicker integral grows by a factor of about 2.5, which puts the mirror near 1.2 counts rms at 1 mHz. The OTA makes nearly all of the rest.
@@ -303,3 +305,23 @@ With the 20/6 um device and the extracted OTA, `signoff run signoff/vi_ota.toml`
 The OTA's 1.95 counts at tt is above the 1.1 counts that its half of a 2.5-count budget at 1 mHz allows. Meeting both the noise budget and the 0.01 % gate current with a plain thin-oxide pair is not possible at ff and 110 C, so either the gate current limit is restated or the OTA is chopped.
 
 In the first layout the load row, 118 um long with ties at its ends only, failed LU.b (N+ active more than 20 um from a substrate tie). A ptap1 now sits on the row's VSSA rail above each unit.
+
+## The quieter mirror against the start-up
+
+With the 6/12 um mirror units and the OTA's 3 pF Miller capacitor together, the start-up released too early at slow_cold and -40 C when en rose 10 us after VDDA. When en rises and pg falls by about 0.6 V, the Miller capacitor pushes x, the OTA's first-stage output, to about -0.45 V, and the tail current must charge about 4 pF back over the second stage's threshold. With the release at 2.3 us, x was still at -0.21 V, the output stage was cut off and the loop fell to its zero-current state with the tap 47 mV below vsense (`signoff sim signoff/hibtherm.toml startup --corner slow_cold`, scratch run with every node saved). Three start-ups were tried on that pair of blocks:
+
+| Start-up | startup at slow_cold | uic_settling at tt | recovery at slow_cold |
+|---|---|---|---|
+| sense device 0.15/120 um | case A unsettled at 110 C | 10.9 to 393 % | not run |
+| sense device 0.15/40 um | case A unsettled at -40 C | 0.45 to 1.29 % | not run |
+| sense device 0.15/120 um, pull-down 0.6/2 um, damping diode 6/12 um, load 1/13 um | 0.45 us, 154.9 nA | 1.39 to 5.79 % | 24 us, unsettled |
+
+The first two are scratch runs of `signoff sim signoff/hibtherm.toml startup --corner slow_cold` and `uic --corner tt`, the third the same benches and `recovery --corner slow_cold`. The third met the start-up rows, but the loop then needs about 12 us to settle after en, so the uic bench's window from 7 to 10 us after a uic start and the recovery bench's current before the dip both fall inside the hold. A start-up that releases as soon as x has crossed the threshold, instead of after a fixed time, is needed before the quieter mirror can come back. Until then the mirror keeps its 6/1 um units and its weak-inversion bias branch, with which the OTA's redesign met every start-up, uic and recovery row.
+
+The startup bench read exactly 0 for iemin in a first pass that ended below 90 % of the current, because the window then started at its own end, and signoff voids such a run. Both windows now start no later than the settling window, which leaves every settled figure as it was.
+
+## Transient fallback in the loop bench at slow_cold
+
+With the quieter OTA, the loop bench's closed-loop operating point at slow_cold, -40 C and code 63, and the two that follow it for the ac analyses, needed ngspice's transient fallback (`direct_operating_point` read 3, `signoff sim signoff/hibtherm.toml loop --corner slow_cold`). Every other corner and temperature read 0, and the margins and sign changes were measured as usual (114 deg there). Three changes to the deck were tried on scratch copies at slow_cold and -40 C: itl1=400 with gminsteps=50 and a nodeset of pg at VDDA - 0.45 V and vsense and tap at 50 mV each raised the count to 8, and srcsteps=40 made the operating point fail outright. The row stays open in signoff/pending.
+
+In the same run the recovery bench at slow_cold and -40 C stopped on "timestep too small" at node en, 8.7 us into power-up. en now carries 1 pF, as in the startup bench, instead of 100 fF, and the run then read 0.92 us (`signoff sim signoff/hibtherm.toml recovery --corner slow_cold`, scratch copy).
