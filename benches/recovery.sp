@@ -120,7 +120,13 @@ foreach pass 1 2
     if tstay lt treturn
       let tstay = treturn
     end
-    meas tran iemin min i(vae) from=$&tstay to=$&tend
+    * A pass that ends below 90 % would leave an empty window, which reads 0. Start the
+    * window no later than the settling window, which changes nothing in a settled run.
+    let tfrom = tstay
+    if tfrom gt tw0
+      let tfrom = tw0
+    end
+    meas tran iemin min i(vae) from=$&tfrom to=$&tend
 
     * settled as in the startup bench, and back at the current it had before the dip
     let ripple_pct = 100 * (ihi - ilo) / iset
