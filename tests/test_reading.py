@@ -59,7 +59,8 @@ def test_trimmed_reading_off_the_insertions(tmp_path):
 
 def test_counter_reading_keeps_the_short_window_step(tmp_path):
     typical = load_typical()
-    (tmp_path / "run.log").write_text(log_for(2000 - typical.offset, raw_count=70))
+    raw_count = round((2000 - typical.offset) / 128) + 1
+    (tmp_path / "run.log").write_text(log_for(2000 - typical.offset, raw_count=raw_count))
     found = figures(run_post(tmp_path, typical.slope_code).stdout)
     assert found["counter_reading_c"] != pytest.approx(found["trimmed_reading_c"], abs=0.5)
 

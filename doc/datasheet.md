@@ -39,7 +39,7 @@ The analog top (hibtherm_analog) and the counter together form the macro.
 | Junction temperature | -40 to 110 C |
 | clk_ref | 1 MHz |
 | vref | 0.5 V from the on-chip reference |
-| Analog supply current | below 15 uA at typical, 1.2 V and 27 C (12.89 uA in the CI run of revision f9a37ae) |
+| Analog supply current | below 15 uA at typical, 1.2 V and 27 C (12.77 uA in .ci/run of revision a4417e5) |
 | Trim insertions | 30 and 90 C at 1.2 V |
 
 The count is proportional to the window, so clk_ref must have the same frequency in your system as on the tester.
@@ -131,65 +131,64 @@ On any of the errors below the command prints `hibtherm.trim: error:` and the ca
 
 ## Results
 
-The rows are the specification's limits (signoff/hibtherm.limits.toml) followed by the project's own rows (signoff/hibtherm.toml), judged by `signoff run signoff/hibtherm.toml` in CI at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 110 C, bcs). A row limited to tt reads "not judged" at the other corners. Every figure below comes from the CI run of revision f9a37ae (`.ci/run` in a fresh clone), which ended in SIGNOFF OPEN with only dead_time open.
+The rows are the specification's limits (signoff/hibtherm.limits.toml) followed by the project's own rows (signoff/hibtherm.toml), judged by `signoff run signoff/hibtherm.toml` in CI at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 110 C, bcs). Every figure below comes from `.ci/run` of revision a4417e5 in a fresh clone, and the table is `python3 tools/results_table.py` on that run's values.csv. Each cell is the worst figure at that corner over its temperatures and codes, or the range over the 20 mismatch samples. A row limited to tt reads "not judged" at the other corners.
 
-The netlist column says what was simulated. "Extracted core" means ptat_element, vi_ota, trim_ladder and pmos_mirror from their extracted layouts, with vi_startup, comparator, osc_core and level_buffer on the schematic with estimated wire loads. The sign-off's own table calls these rows "on the schematic" because of the blocks that are not drawn.
+The simulated netlist is the extracted core: ptat_element, vi_ota, trim_ladder and pmos_mirror from their extracted layouts, with vi_startup, comparator, osc_core and level_buffer on the schematic with estimated wire loads. The sign-off's own table calls these rows "on the schematic" because of the blocks that are not drawn. The logic rows come from the RTL in Icarus and the routed counter (OpenROAD), and model_agreement and model_mismatch from the model against the extracted core.
 
-### Specification rows
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| residual | at most 2.5 C | 0.5054 | 1.35 | 1.313 |
+| residual_mismatch | at most 3 C | 0.1983 to 1.158 | not judged | not judged |
+| supply_shift | at most 2 C | 0 | 0.8684 | 0.8684 |
+| supply_current | at most 15 uA | 12.77 | not judged | not judged |
+| resolution | at most 0.1 C | 0.04114 | 0.04067 | 0.0424 |
+| phase_margin | at least 55 deg | 109.7 | 114.2 | 105.4 |
+| startup | at most 20 us | 0.04729 | 0.1228 | 1.338 |
+| conversion_typical | 6554 to 9830 counts | 8192 | not judged | not judged |
+| conversion | at most 1 counts | 0.3036 | 0.4386 | 0.4973 |
+| model_agreement | at most 1 % | 0.0069 | 0 | 0.0743 |
+| model_mismatch (stretch) | at most 1 C | 1.081 | not judged | not judged |
+| logic_bench | at most 0 failures | 0 | not judged | not judged |
+| logic_reset | at most 0 outputs | 0 | not judged | not judged |
+| logic_setup | at least 0 ns | 197.7 | not judged | not judged |
+| logic_hold | at least 0 ns | 0.0893 | not judged | not judged |
+| logic_routing | at most 0 violations | 0 | not judged | not judged |
+| count_convergence | at most 1 counts | 0.042 | not judged | not judged |
+| operating_point | at most 1 mV | 0.1189 | not judged | not judged |
+| ladder_current | at most 1 % | 0.1588 | not judged | not judged |
+| mirror_headroom | at least 0 mV | 180.8 | 101.8 | 49.9 |
+| one_state | 1 to 1 changes | 1 | 1 | 1 |
+| direct_operating_point | at most 0 runs | 0 | 3 | 0 |
+| uic_settling | at most 1 % | 0.006324 | 0.1135 | 0.0009956 |
+| follower_margin | at least 55 deg | 88.78 | 88.92 | 88.71 |
+| element_current | at least 100 nA | 152.1 | 143.4 | 147.3 |
+| recovery | at most 20 us | 0.8973 | 0.9217 | 2.02 |
+| trim_code | 4 to 59 code | 23 | 9 | 40 |
+| trim_code_mismatch | 4 to 59 code | 20 to 26 | not judged | not judged |
+| trim_prediction | at most 1 counts | 0.34 | 0.52 | 0.22 |
+| dead_time | at most 2 % | 2.432 | not judged | not judged |
+| count_noise | at most 0.1 C | 0.3833 | 0.3973 | 0.367 |
+| noise_residual | at most 2.5 C | 3.475 | 4.585 | 3.63 |
 
-| Row | Limit | tt | slow_cold | fast_hot | Netlist |
-|---|---|---|---|---|---|
-| residual, trimmed error over -40 to 110 C at 1.08, 1.2 and 1.32 V | within ±2.5 C | 0.54 C (code 25) | 1.55 C (code 11) | 1.08 C (code 44) | extracted core |
-| residual_mismatch, 20 samples at 1.2 V | within ±3.0 C | 0.16 to 1.20 C | not judged | not judged | extracted core |
-| supply_shift, 1.08 to 1.32 V at 27 C | below 2.0 C | 0.59 C | 1.47 C | 0.28 C | extracted core |
-| supply_current at 1.2 V and 27 C | below 15 uA | 12.89 uA | not judged | not judged | extracted core |
-| resolution, worst step of one count | finer than 0.1 C per count | 0.0404 C | 0.0406 C | 0.0401 C | extracted core |
-| phase_margin of the OTA loop, worst over -40, 27 and 110 C | at least 55 deg | 100.5 deg | 106.1 deg | 95.3 deg | extracted core |
-| startup, worst over -40 and 110 C | within 20 us of enable | 0.035 us | 0.128 us | 0.024 us | extracted core |
-| conversion_typical, count at 27 C, mid codes | 6554 to 9830 counts | 8192 | not judged | not judged | extracted core |
-| conversion, counter minus f × window, raw window counts | at most 1 count | -0.37 | 0.09 | 0.60 | extracted core |
-| model_agreement, model count at 27 C against the transistors | within 1 % | 0.007 % | 0.013 % | 0.061 % | model against extracted core |
-| model_mismatch (stretch), trimmed error under mismatch | within ±1.0 C | 0.55 C | not judged | not judged | model |
-| logic_bench, self-checking bench failures | 0 | 0 | not judged | not judged | RTL in Icarus |
-| logic_reset, unknown outputs after reset | 0 | 0 | not judged | not judged | RTL in Icarus |
-| logic_setup, worst setup slack, slow and fast Liberty corners with a 5 % derate | at least 0 ns | 197.73 ns | not judged | not judged | routed counter (OpenROAD) |
-| logic_hold, worst hold slack, same corners | at least 0 ns | 0.093 ns | not judged | not judged | routed counter (OpenROAD) |
-| logic_routing, route violations | 0 | 0 | not judged | not judged | routed counter (OpenROAD) |
-
-### Project rows
-
-| Row | Limit | tt | slow_cold | fast_hot | Netlist |
-|---|---|---|---|---|---|
-| count_convergence, count shift from reltol 1e-4 to 1e-5 | at most 1 count | 0.09 | not judged | not judged | extracted core |
-| operating_point, worst tap to vsense error | at most 1 mV | 0.57 mV | not judged | not judged | extracted core |
-| ladder_current, worst error against vsense/R_tap | at most 1 % | 0.84 % | not judged | not judged | extracted core |
-| mirror_headroom, least Vsd less the device's own Vdsat | at least 0 mV | 79.6 mV | 54.2 mV | 112.4 mV | extracted core |
-| one_state, sign changes of v(tap) - v(vsense) | exactly 1 | 1 | 1 | 1 | extracted core |
-| uic_settling, ladder current after a uic start | at most 1 % | 0.004 % | 0.040 % | 0.003 % | extracted core |
-| follower_margin, the element's follower loop | at least 55 deg | 87.0 deg | 88.3 deg | 85.8 deg | extracted core |
-| element_current, least after start-up at -40 and 110 C | at least 100 nA | 150.0 nA | 142.6 nA | 153.6 nA | extracted core |
-| trim_code, chosen slope code | 4 to 59 | 25 | 11 | 44 | extracted core |
-| trim_code_mismatch, chosen code of each sample | 4 to 59 | 21 to 30 | not judged | not judged | extracted core |
-| trim_prediction, measured minus predicted count | at most 1 count | 0.61 | 0.16 | 0.30 | extracted core |
-| dead_time, dead time as a share of the period at 27 C | at most 2 % | 2.44 %, not met | 2.49 %, printed | 2.69 %, printed | extracted core |
+dead_time, count_noise, noise_residual and direct_operating_point are not met and stand in signoff/pending with their reasons (see "Open items"). model_mismatch is a stretch row, printed only.
 
 ### Count against temperature
 
 ![Count against temperature at each corner](datasheet_count.png)
 
-The untrimmed count N at 1.2 V and each corner's chosen slope code, from the trim bench's conversions (dots, extracted core) and from the model's transfer at the code that the model's own trim picks (lines), both from the CI run of revision f9a37ae.
+The untrimmed count N at 1.2 V and each corner's chosen slope code, from the trim bench's conversions (dots, extracted core) and from the model's transfer at the code that the model's own trim picks (lines), both from the CI run of revision f9a37ae, before the OTA's redesign.
 
 ### Trimmed error
 
 ![Trimmed error against temperature at each corner and supply](datasheet_error.png)
 
-The error of the trimmed reading against the true junction temperature, from the trim bench's error figures at each corner and supply (CI run of revision f9a37ae, extracted core). The lines at ±2.5 C are the residual limit. The worst point is slow_cold at -40 C and 1.32 V (+1.55 C), where the element's own curvature and the supply shift add.
+The error of the trimmed reading against the true junction temperature, from the trim bench's error figures at each corner and supply (CI run of revision f9a37ae, extracted core, before the OTA's redesign). The lines at ±2.5 C are the residual limit. The worst point is slow_cold at -40 C and 1.32 V (+1.55 C), where the element's own curvature and the supply shift add.
 
 ### Mismatch
 
 ![Residual and slope code over the mismatch samples](datasheet_mismatch.png)
 
-Each mismatch sample at tt and 1.2 V is trimmed on its own. The 20 samples read a residual of 0.16 to 1.20 C (mean 0.59 C, standard deviation 0.26 C) at slope codes 21 to 30, against the ±3.0 C limit. The model's Monte Carlo of 1000 seeded draws at tt reads a worst residual of 0.55 C (mean 0.23 C, standard deviation 0.11 C) at codes 16 to 33. The model's spread is therefore less than half as wide as that of the transistors. In the model every mismatch term acts almost linearly in temperature, so the trim removes it, while on transistors the element's curvature also moves with its current and with the draw. Treat the model's figure as a lower bound and the transistor samples as the design figure.
+Each mismatch sample at tt and 1.2 V is trimmed on its own. In .ci/run of revision a4417e5 the 20 samples read a residual of 0.20 to 1.16 C at slope codes 20 to 26, against the ±3.0 C limit. The model's Monte Carlo of 1000 seeded draws at tt reads a worst residual of 1.08 C at codes 14 to 31, so the stretch row (±1.0 C) is missed by the model. The picture above comes from the CI run of revision f9a37ae, before the OTA's redesign, when the samples read 0.16 to 1.20 C.
 
 Mismatch that acts linearly in temperature (the OTA offset, mirror and element threshold) is removed by the trim along with the corner's own slope and offset.
 
@@ -199,17 +198,21 @@ The Python model (`hibtherm/model.py`, described in doc/model.md) predicts the c
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Transistor count at 27 C, code 32 | 8239.4 | 6966.5 | 9853.3 |
-| Model count | 8240.0 | 6967.4 | 9847.3 |
-| count_error_pct, model against transistors | 0.007 % | 0.013 % | 0.061 % |
-| residual_model_c, trimmed error of the nominal model | 0.26 C | 0.51 C | 0.48 C |
-| dead_time_pct, dead time as a share of the period at 27 C | 2.44 % | 2.49 % | 2.69 % |
-| mc_residual_c, trimmed error under mismatch from the model | 0.55 C | 1.17 C, printed | 0.57 C, printed |
-| Count noise estimate, from .noise of the element, the OTA and the mirror | 9.3 counts rms (0.39 C) | 8.0 counts rms (0.40 C) | 10.9 counts rms (0.39 C) |
+| Transistor count at 27 C, code 32 | 8153.1 | 6900.2 | 9737.9 |
+| Model count | 8152.6 | 6900.2 | 9730.6 |
+| count_error_pct, model against transistors | 0.007 % | 0.000 % | 0.074 % |
+| residual_model_c, trimmed error of the nominal model | 0.46 C | 0.74 C | 0.51 C |
+| dead_time_pct, dead time as a share of the period at 27 C | 2.43 % | 2.49 % | 2.69 % |
+| Monte Carlo worst trimmed error, codes | 1.08 C, 14 to 31 | 1.62 C, 1 to 15, some draws refused | 0.77 C, 31 to 51 |
+| Count noise estimate from 1 mHz, one conversion | 8.8 counts (0.38 C) | 7.8 counts (0.40 C) | 10.1 counts (0.37 C) |
+| Share of the mirror and the OTA | 85 %, 12 % | 86 %, 11 % | 84 %, 13 % |
+| Drift estimate from 3 nHz to 1 mHz | 9.3 counts (0.40 C) | 8.2 counts (0.42 C) | 10.6 counts (0.39 C) |
 
-All figures are from the model bench in the CI run of revision f9a37ae. The nominal model leaves out the element's own curvature and the supply range, so its residual is below the trim bench's (0.54, 1.55 and 1.08 C). At slow_cold the model's own trim picks codes 1 to 17 over its mismatch draws, so a slow part with an unlucky draw can reach the bottom of the ladder. Mismatch on transistors is run at tt only.
+All figures are from the model bench in .ci/run of revision a4417e5. At slow_cold the model's own trim picks codes down to 1 over its mismatch draws and refuses some, so a slow part with an unlucky draw can reach the bottom of the ladder. Mismatch on transistors is run at tt only.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the count noise is an estimate from .noise, referred to the count over the 4096-cycle window, and is not a measured figure. The estimate is mostly flicker noise of the OTA's input pair (about two thirds at tt) and of the mirror (about one third).
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from .noise of the closed loop, referred to the count through the 4096-cycle window's sinc squared weight, and not a measured figure. The band starts at 1 mHz, because the insertions are minutes apart. Flicker below 1 mHz, over the part's life, is a slow drift of the trimmed reading, printed separately in the table above and not taken out by the trim. The trim carries the noise of its insertion counts to the ends of the range: errors e30 and e90 at the insertions put e30 (90 - T)/60 + e90 (T - 30)/60 into the reading at T, so the reading at -40 C carries 2.66 times the noise of one conversion when one conversion is taken at each code. The tester therefore averages four conversions at each code, whose noise is the same integral over a window four times longer. Because flicker dominates, this lowers the insertions' noise only by a few percent, and the circuit itself must become quieter. The noise_residual row adds three times the carried noise to the trim bench's own error at each temperature and supply, and is open at 3.5 to 4.6 C against 2.5 C until the count noise meets its 0.1 C row.
 
 ## Open items
 
@@ -217,7 +220,10 @@ These items stand in signoff/pending and are still run and printed:
 
 | Item | State |
 |---|---|
-| dead_time | 2.44 % of the period at tt, 27 C and code 32 against 2 %. About 4.7 ns of the 12.1 ns is the comparator's trip delay and 5.4 ns the level buffer's reset stretch, which was lengthened to hold supply_shift at slow_cold. Three attempts reached 2.22, 2.10 and 1.66 %, and each made the period follow the supply more at 110 C, so the design was kept. The trimmed residual rows are met with it |
+| count_noise | 0.37 to 0.40 C rms per conversion against 0.1 C, an estimate from .noise, most of it flicker of the mirror's 6/1 um units. Quieter mirror units are drawn and measured but wait for a start-up that works with them, and the OTA's input pair is held to 24 um2 a side by its gate current onto vsense |
+| noise_residual | 3.5 to 4.6 C against 2.5 C, because of count_noise |
+| direct_operating_point | the loop bench's operating points at slow_cold, -40 C and code 63 need ngspice's transient fallback (3 of them). The margins there are still measured (114 deg) |
+| dead_time | 2.43 % of the period at tt, 27 C and code 32 against 2 %. About 4.7 ns of the 12.1 ns is the comparator's trip delay and 5.4 ns the level buffer's reset stretch, which was lengthened to hold supply_shift at slow_cold. Three attempts reached 2.22, 2.10 and 1.66 %, and each made the period follow the supply more at 110 C, so the design was kept. The trimmed residual rows are met with it |
 | crossing_element_dc_window | element_dc reads vsense/UT outside 2.55 to 2.78 at ss_hot_low, ff_cold_high and ff_hot_low, because its feed resistor makes the element current follow VDDA. A feed that follows absolute temperature misses the window at slow_cold and fast_hot as well, and element units of 2.5 to 7 um leave a spread of at least 0.28 UT against the window's 0.23 UT |
 
 The crossing item comes from `make crossings`, described in doc/crossings.md.

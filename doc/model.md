@@ -83,9 +83,9 @@ At slow_cold the draws pick codes 1 to 17 and the worst reads 1.17 C, and at fas
 
 ## Noise estimate
 
-ngspice has no periodic noise analysis, so the count noise is an estimate. It is taken from `.noise` of the converter loop at 27 C with the oscillator leg held at 0.25 V, where the oscillator leg's current is read through a noiseless transresistance. The density of each block is weighted by the window's sinc^2(pi f 4096 us) from 1 Hz to 10 MHz, which stands for a series of readings about one second long. A relative change of the charging current moves the count by the charging time's share of the period. The oscillator's own noise (comparator and reset) is not included.
+ngspice has no periodic noise analysis, so the count noise is an estimate. It is taken from `.noise` of the converter loop at 27 C with the oscillator leg held at 0.25 V, where the oscillator leg's current is read through a noiseless transresistance. The density of each block is weighted by the window's sinc^2(pi f 4096 us) from 1 mHz to 10 MHz, because the tester's insertions are minutes apart. The same density from 3 nHz to 1 mHz is printed as a drift estimate over the part's life. A relative change of the charging current moves the count by the charging time's share of the period. The oscillator's own noise (comparator and reset) is not included.
 
-At tt the OTA gives 68 % of the variance, nearly all of it the flicker noise of its input pair, and the mirror gives 31 %. The element gives 1.0 % and the ladder 0.003 %. The bench fails when the element, the OTA or the ladder's rppd segments give no noise at all. Because flicker noise dominates, the estimate depends on the lowest frequency. The loop's current noise is 1.17 nA rms from 1 Hz, 0.83 nA from 10 Hz and 0.26 nA from 100 Hz.
+In .ci/run of revision a4417e5 the mirror gives 85 % of the variance at tt, nearly all of it flicker of the ladder and oscillator legs' 6/1 um units, the OTA 12 % and the element 3 %. The bench fails when the element, the OTA or the ladder's rppd segments give no noise at all. Because flicker noise dominates, the estimate depends on the lowest frequency, which is why the band starts at 1 mHz.
 
 ## Planted fault
 
