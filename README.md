@@ -81,7 +81,7 @@ The count noise is an estimate from .noise, not a measured figure. It is 8.8 cou
 
 ## Run time
 
-`.ci/run` of revision cb0c4b8 in a fresh clone with an empty HOME took 31 min 45 s of wall time and 230 CPU-min (user, and 1.2 min of system) on 8 cores, above the aims of 30 min and about 150 CPU-min. The trim bench's longest conversion took 43 to 54 s of CPU under that load (22 s alone on the former core). The mirror and OTA changes and the base's 91 unit segments made each conversion slower, and trim_mc (20 samples of about ten conversions) is the longest bench. On a 2-core machine expect about 2 hours, which is past CI's limit there.
+`.ci/run` of revision a4417e5 in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm (dead_time, count_noise, noise_residual and direct_operating_point open, all four planted faults caught) and SIGNOFF PASS for the four drawn blocks. It took 27 min 35 s of wall time and 197 CPU-min (user, and 1.1 min of system) on 8 cores, within the 30 min aim and above the aim of about 150 CPU-min. The trim bench's longest conversion took 43 to 54 s of CPU under that load, against 22 s for one conversion alone on the former core, because the OTA's and the ladder's larger netlists slow each step. trim_mc (20 samples of about ten conversions) is the longest bench. On a 2-core machine expect about 100 min.
 
 ## Set-up
 
