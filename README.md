@@ -77,7 +77,7 @@ The table below is `python3 tools/results_table.py build/signoff/hibtherm/spec/v
 | count_noise | at most 0.1 C | 0.3833 | 0.3973 | 0.367 |
 | noise_residual | at most 2.5 C | 3.475 | 4.585 | 3.63 |
 
-The count noise is an estimate from .noise, not a measured figure. It is 8.8 counts rms (0.38 C) per conversion at tt from 1 mHz, 85 % of it flicker of the mirror's 6/1 um units and 12 % of the OTA. Mirror units of 6/12 um cut the mirror's part about 47 times, but the start-up could not be made to work with them and the new OTA together, so they wait for a start-up that releases on the OTA's own recovery (doc/design_notes.md).
+The count noise is an estimate from .noise, not a measured figure. In the same run, on the extracted core, it is 8.8 counts rms (0.38 C) per conversion at tt from 1 mHz, 85 % of it flicker of the mirror's 6/1 um units and 12 % of the OTA. Mirror units of 6/12 um cut the mirror's part about 47 times, but the start-up could not be made to work with them and the new OTA together, so they wait for a start-up that releases on the OTA's own recovery (doc/design_notes.md).
 
 ## Run time
 

@@ -57,7 +57,7 @@ The benches feed vref from a fixed 0.5 V source through 10 kOhm with 10 pF, so n
 | Source impedance at DC | at most 10 kOhm | |
 | Decoupling at the pin | at least 10 pF to VSSA | |
 
-For comparison, a reference with 50 ppm/K of linear drift adds 0.48 C, and one that stays within a 0.1 % box with its parabola peaking at 35 C adds 0.53 C, both at -40 C. The residuals come from the count model with the tt parameters, read through each part's own straight line at code 32 (`hibtherm-model PARAMETERS.json --vref-alpha 10e-6 --vref-box 2e-4`, and the model bench prints `vref_linear_residual_c` and `vref_parabola_residual_c` for 50 ppm/K and a 0.1 % box). The comparator draws only a kick of charge at each reset, which the decoupling takes.
+For comparison, a reference with 50 ppm/K of linear drift adds 0.48 C, and one that stays within a 0.1 % box with its parabola peaking at 35 C adds 0.54 C, both at -40 C. The residuals come from the count model with the tt parameters of the model bench in .ci/run of revision a4417e5 (extracted core), read through each part's own straight line at code 32 (`hibtherm-model PARAMETERS.json --vref-alpha 10e-6 --vref-box 2e-4`, and the model bench prints `vref_linear_residual_c` and `vref_parabola_residual_c` for 50 ppm/K and a 0.1 % box). The comparator draws only a kick of charge at each reset, which the decoupling takes.
 
 ## Transfer function
 
