@@ -161,7 +161,7 @@ The plan was reviewed before design work by working concrete cases through it (h
    * - NR-1
      - The count carries flicker noise that the silent transient hides: 9.3 counts rms from 1 Hz at tt, two thirds from the OTA's 2/1 um input pair and one third from the mirror. The trim carries insertion noise to -40 C with a gain of 2.46, so a part trimmed with one conversion per code reads about 1.0 C rms off there.
      - serious
-     - The OTA's pair is 12/2 um with 6/18 um loads, which cut the OTA's flicker power about 15 times (model bench at tt, doc/design_notes.md). Mirror units of 6/12 um cut the mirror's about 47 times and, with that OTA, brought the count noise to 3.6 counts rms from 1 mHz at tt (model bench on the extracted core, doc/design_notes.md), but the start-up could not be made to work with both, so the mirror keeps its 6/1 um units for now and the mirror is the larger part of the noise. The 0.1 C row stays open. The trim averages four conversions at each code.
+     - The OTA's pair is 12/2 um with 6/18 um loads, which cut the OTA's flicker power about 15 times (model bench at tt, doc/design_notes.md). Mirror units of 6/12 um cut the mirror's about 47 times and, with that OTA, brought the count noise to 3.6 counts rms from 1 mHz at tt (model bench on the extracted core, doc/design_notes.md), but the start-up could not be made to work with both. A start-up that clamps the OTA's first stage during the hold met the start-up rows, and left uic_settling and recovery failing at slow_cold because the element leg then leaves saturation (doc/design_notes.md), so the mirror keeps its 6/1 um units for now and the mirror is the larger part of the noise. The 0.1 C row stays open. The trim averages four conversions at each code.
      - Rows ``count_noise`` (model bench) and ``noise_residual`` (trim bench) at every corner, ``tests/test_noise.py``, and ``tests/test_trim.py`` for repeated counts.
    * - NR-2
      - A mirror unit at a lower gm/ID needs more source-drain voltage than the weak-inversion bias diode leaves at fast_hot, and a headroom row in weak-inversion terms would pass a device in triode.

@@ -101,6 +101,18 @@ Attempt 1 left 2.33 C at slow_cold in CI (revision 47dafdb). The oscillator alon
 
 Attempt 2 changed the level buffer. The stretch node is now discharged through a switch by a 1/1 um copy of the comparator's bias (about 1 uA from icmp) into 3.5 fF of MIM, and the input inverter is wider (1.5 and 1 um). The stretch then scales with the charging time, as the comparator's delay does, and it grows with VDDA, which offsets the gate delays that shrink. The oscillator's period moved -0.02 % at ss and 27 C, +0.15 % at tt and +0.30 % at ff and 110 C over the supply range, and the reset became 7.5 ns at ss and 6.3 ns at tt (scratch oscillator runs). Over the whole extracted core at slow_cold, code 9 and 27 C, the count's rise fell from 0.67 % to 0.44 % (scratch conversions). The trim bench then gave 1.50 C of supply shift at slow_cold (`signoff sim signoff/hibtherm.toml trim --corner slow_cold`), so the row is met. Because the dead time changed, the sweep bench was run again at tt: 23.09 counts/K at code 32 and KAPPA 1.61e-4 per kelvin with a fit error of 0.066 C.
 
+### Supply split of the present converter
+
+With the 12/2 um OTA pair and the 6/1 um mirror units, supply_shift is 0.87 C at slow_cold and fast_hot (CI run of revision a4417e5). The converter operating-point bench at slow_cold and code 32 (`signoff sim signoff/hibtherm.toml converter_op --corner slow_cold --at temp=-40,27,110 --at vdd=1.08,1.32`, extracted core) splits the loop current's rise from 1.08 to 1.32 V:
+
+| Temperature | Element current | vsense | OTA offset, share of vsense | Loop current |
+|---|---|---|---|---|
+| -40 C | +1.21 % | +0.080 % | +0.050 mV, 0.089 % | +0.162 % |
+| 27 C | +0.84 % | +0.050 % | +0.065 mV, 0.094 % | +0.136 % |
+| 110 C | +0.58 % | +0.033 % | +0.090 mV, 0.104 % | +0.129 % |
+
+At 27 C the OTA's offset is about two thirds of the loop current's rise and the element current, through vsense, a third. A shift of 0.87 C is about 0.25 % of the count, so the oscillator's period makes the other 0.11 % or so. The aim of 1.0 C is met at every corner with this split.
+
 ## Start-up at slow_cold, -40 C
 
 With en raised 10 us after VDDA, the converter at slow_cold and -40 C locks into the same oscillation between vi_startup and the OTA that the first cut showed at tt: the ladder current swings by 415 % of its mean until the end of the 35 us run, with the tap 5.6 mV off vsense (startup bench, extracted core). With en rising together with VDDA it starts in 0.1 us. At tt and -40 C case A rings for 11 us before it settles, so the cause is the same loop. The startup bench also stopped measuring at slow_cold and 110 C, where ngspice's meas with rise=last and td failed on a run with a single crossing, so the crossings are now read from the samples. Three attempts at the oscillation were scratch runs of the startup bench at slow_cold, -40 C, none kept:
@@ -304,6 +316,8 @@ With the 20/6 um device and the extracted OTA, `signoff run signoff/vi_ota.toml`
 
 The OTA's 1.95 counts at tt is above the 1.1 counts that its half of a 2.5-count budget at 1 mHz allows. Meeting both the noise budget and the 0.01 % gate current with a plain thin-oxide pair is not possible at ff and 110 C, so either the gate current limit is restated or the OTA is chopped.
 
+The area route was taken because it changes no block's interface and keeps the converter continuous in time. Chopping the OTA and swapping the ladder and oscillator legs at clk_ref/8 would need a chopper in vi_ota, a second layout of it, a clock from the counter and a noise estimate for a clocked circuit, which ngspice's .noise cannot give directly. It is the route still open for count_noise and noise_residual, which stay in signoff/pending after three recorded attempts on the OTA and one on the mirror's start-up.
+
 In the first layout the load row, 118 um long with ties at its ends only, failed LU.b (N+ active more than 20 um from a substrate tie). A ptap1 now sits on the row's VSSA rail above each unit.
 
 ## The quieter mirror against the start-up
@@ -317,6 +331,19 @@ With the 6/12 um mirror units and the OTA's 3 pF Miller capacitor together, the 
 | sense device 0.15/120 um, pull-down 0.6/2 um, damping diode 6/12 um, load 1/13 um | 0.45 us, 154.9 nA | 1.39 to 5.79 % | 24 us, unsettled |
 
 The first two are scratch runs of `signoff sim signoff/hibtherm.toml startup --corner slow_cold` and `uic --corner tt`, the third the same benches and `recovery --corner slow_cold`. The third met the start-up rows, but the loop then needs about 12 us to settle after en, so the uic bench's window from 7 to 10 us after a uic start and the recovery bench's current before the dip both fall inside the hold. A start-up that releases as soon as x has crossed the threshold, instead of after a fixed time, is needed before the quieter mirror can come back. Until then the mirror keeps its 6/1 um units and its weak-inversion bias branch, with which the OTA's redesign met every start-up, uic and recovery row.
+
+A fourth start-up was built on the branch `startup_clamp` with the 6/12 um units. vi_ota brings x out as a port. During the hold, a source follower in vi_startup keeps x from being thrown below VSSA, and the timer only runs once a small NMOS on x sinks more than a 1/133 copy of a mirror unit, so the hold cannot end before the OTA's output stage conducts. The damping diode became a 6/12 um unit, so that it still matches one leg. In scratch runs of the startup bench at slow_cold with case A, x came back from -0.35 V within 1.3 us, and the loop released about 4 us after en and settled about 3 us later. On the schematic the three benches then read:
+
+| Bench, schematic | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| startup, worst time | 0.49 us | 0.82 us | 0.33 us |
+| element_current, least | 187 nA | 170 nA | 209 nA |
+| uic_settling, worst | 0.42 % | 2.73 % | 0.040 % |
+| recovery, worst | 0.88 us | unsettled | 0.79 us |
+
+These come from `signoff sim signoff/hibtherm.toml startup|uic|recovery --corner CORNER --schematic` on that branch. Both failures at slow_cold have one cause, a slow tail after any start with excess current. During the hold the loop runs at 5 to 8 uA, which lifts ielem to about 0.98 V and pulls pc to about 0.05 V. The element leg's 1.2/12 um device then has about 0.1 V across it, below its saturation voltage of about 0.19 V, and ielem and pc recover with time constants near 1.2 us. The ladder current was still 5 % high 7 us after a uic start at -40 C and code 63, and the recovery bench's current before the dip was 1.7 % above its value after the return, so that run never counted as settled. The tail stayed the same with a 100 kOhm load on top, a pull-down of a quarter the strength, or a damping diode of four units, because the OTA itself holds pg low while the tap sits below vsense. With the 6/1 um units and the weak load, the same start-up had not released 12 us after a uic start in one trial, because the OTA then held x low and the timer stayed gated, so the strong 10 kOhm load is needed as long as the timer is gated on x.
+
+The quieter mirror needs the element leg to keep its saturation at slow_cold, for example through a lower follower voltage in ptat_element, before it can come back. The mirror therefore keeps its 6/1 um units, and vi_startup and vi_ota are as before.
 
 The startup bench read exactly 0 for iemin in a first pass that ended below 90 % of the current, because the window then started at its own end, and signoff voids such a run. Both windows now start no later than the settling window, which leaves every settled figure as it was.
 
