@@ -1,6 +1,8 @@
 # hibtherm build
 
 RTL_DIR := build/rtl
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 COUNTER := rtl/hibtherm_counter.sv
 IVERILOG := iverilog -g2012
 

@@ -3,7 +3,14 @@
 
 set -e
 cd "$(dirname "$0")/.."
+: "${PDK_ROOT:=/opt/pdk}"
 : "${KLAYOUT_PATH:=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout}"
+
+# Stop on a missing kit, which KLayout would report only as a missing PCell
+if [ ! -d "$KLAYOUT_PATH" ]; then
+    echo "layout/build.sh: no ihp-sg13g2 KLayout set-up at $KLAYOUT_PATH (set PDK_ROOT)" >&2
+    exit 1
+fi
 export KLAYOUT_PATH
 mkdir -p build/gds
 
