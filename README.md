@@ -81,20 +81,20 @@ The count noise is an estimate from .noise, not a measured figure. In the same r
 
 ## Run time
 
-`.ci/run` of revision a9e1245 in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm (dead_time, count_noise, noise_residual and direct_operating_point open, all four planted faults caught) and SIGNOFF PASS for the four drawn blocks, with 241 tests passed. It took 28 min 8 s of wall time and 202 CPU-min (user, and 1.1 min of system) on 8 cores, within the 30 min aim and above the aim of about 150 CPU-min. The run folders' first and last file times give each bench's share:
+`.ci/run` of revision ff5f891 in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm (dead_time, count_noise, noise_residual and direct_operating_point open, all four planted faults caught) and SIGNOFF PASS for the four drawn blocks, with 241 tests passed. It took 27 min 16 s of wall time and 195 CPU-min (user, and 1.1 min of system) on 8 cores, within the 30 min aim and above the aim of about 150 CPU-min. The run folders' first and last file times give each bench's share:
 
 | Bench | Runs | CPU-min |
 |---|---|---|
-| trim_mc | 20 | 109 |
-| trim | 3 | 43 |
+| trim_mc | 20 | 103 |
+| trim | 3 | 41 |
 | startup | 6 | 13 |
-| recovery | 6 | 9 |
+| recovery | 6 | 10 |
 | loop | 9 | 7 |
 | sensor | 3 | 6 |
-| model | 3 | 4 |
-| the other seven | 19 | 8 |
+| model | 3 | 5 |
+| the other seven | 18 | 8 |
 
-A scratch run of one conversion at tt, 27 C and code 32 on the extracted core took 26 s of CPU for its 22 periods and 3 s for its operating point, and spent about three quarters of that time evaluating devices. trim_mc runs ten conversions for each of its 20 samples. On a 2-core machine expect about 105 min.
+A scratch run of one conversion at tt, 27 C and code 32 on the extracted core took 26 s of CPU for its 22 periods and 3 s for its operating point, and spent about three quarters of that time evaluating devices. trim_mc runs ten conversions for each of its 20 samples. On a 2-core machine expect about 100 min.
 
 ## Set-up
 

@@ -332,7 +332,7 @@ With the 6/12 um mirror units and the OTA's 3 pF Miller capacitor together, the 
 
 The first two are scratch runs of `signoff sim signoff/hibtherm.toml startup --corner slow_cold` and `uic --corner tt`, the third the same benches and `recovery --corner slow_cold`. The third met the start-up rows, but the loop then needs about 12 us to settle after en, so the uic bench's window from 7 to 10 us after a uic start and the recovery bench's current before the dip both fall inside the hold. A start-up that releases as soon as x has crossed the threshold, instead of after a fixed time, is needed before the quieter mirror can come back. Until then the mirror keeps its 6/1 um units and its weak-inversion bias branch, with which the OTA's redesign met every start-up, uic and recovery row.
 
-A fourth start-up was built on the branch `startup_clamp` with the 6/12 um units. vi_ota brings x out as a port. During the hold, a source follower in vi_startup keeps x from being thrown below VSSA, and the timer only runs once a small NMOS on x sinks more than a 1/133 copy of a mirror unit, so the hold cannot end before the OTA's output stage conducts. The damping diode became a 6/12 um unit, so that it still matches one leg. In scratch runs of the startup bench at slow_cold with case A, x came back from -0.35 V within 1.3 us, and the loop released about 4 us after en and settled about 3 us later. On the schematic the three benches then read:
+A fourth start-up was built in copies of vi_startup and vi_ota with the 6/12 um units. The copy of vi_ota brings x out as a port. During the hold, a source follower in vi_startup keeps x from being thrown below VSSA, and the timer only runs once a small NMOS on x sinks more than a 1/133 copy of a mirror unit, so the hold cannot end before the OTA's output stage conducts. The damping diode became a 6/12 um unit, so that it still matches one leg. In scratch runs of the startup bench at slow_cold with case A, x came back from -0.35 V within 1.3 us, and the loop released about 4 us after en and settled about 3 us later. On the schematic the three benches then read:
 
 | Bench, schematic | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -341,7 +341,7 @@ A fourth start-up was built on the branch `startup_clamp` with the 6/12 um units
 | uic_settling, worst | 0.42 % | 2.73 % | 0.040 % |
 | recovery, worst | 0.88 us | unsettled | 0.79 us |
 
-These come from `signoff sim signoff/hibtherm.toml startup|uic|recovery --corner CORNER --schematic` on that branch. Both failures at slow_cold have one cause, a slow tail after any start with excess current. During the hold the loop runs at 5 to 8 uA, which lifts ielem to about 0.98 V and pulls pc to about 0.05 V. The element leg's 1.2/12 um device then has about 0.1 V across it, below its saturation voltage of about 0.19 V, and ielem and pc recover with time constants near 1.2 us. The ladder current was still 5 % high 7 us after a uic start at -40 C and code 63, and the recovery bench's current before the dip was 1.7 % above its value after the return, so that run never counted as settled. The tail stayed the same with a 100 kOhm load on top, a pull-down of a quarter the strength, or a damping diode of four units, because the OTA itself holds pg low while the tap sits below vsense. With the 6/1 um units and the weak load, the same start-up had not released 12 us after a uic start in one trial, because the OTA then held x low and the timer stayed gated, so the strong 10 kOhm load is needed as long as the timer is gated on x.
+These come from `signoff sim signoff/hibtherm.toml startup|uic|recovery --corner CORNER --schematic` with those copies in place. Both failures at slow_cold have one cause, a slow tail after any start with excess current. During the hold the loop runs at 5 to 8 uA, which lifts ielem to about 0.98 V and pulls pc to about 0.05 V. The element leg's 1.2/12 um device then has about 0.1 V across it, below its saturation voltage of about 0.19 V, and ielem and pc recover with time constants near 1.2 us. The ladder current was still 5 % high 7 us after a uic start at -40 C and code 63, and the recovery bench's current before the dip was 1.7 % above its value after the return, so that run never counted as settled. The tail stayed the same with a 100 kOhm load on top, a pull-down of a quarter the strength, or a damping diode of four units, because the OTA itself holds pg low while the tap sits below vsense. With the 6/1 um units and the weak load, the same start-up had not released 12 us after a uic start in one trial, because the OTA then held x low and the timer stayed gated, so the strong 10 kOhm load is needed as long as the timer is gated on x.
 
 The quieter mirror needs the element leg to keep its saturation at slow_cold, for example through a lower follower voltage in ptat_element, before it can come back. The mirror therefore keeps its 6/1 um units, and vi_startup and vi_ota are as before.
 
