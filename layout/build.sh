@@ -3,7 +3,6 @@
 
 set -e
 cd "$(dirname "$0")/.."
-: "${PDK_ROOT:=/opt/pdk}"
 : "${KLAYOUT_PATH:=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout}"
 
 # Stop on a missing kit, which KLayout would report only as a missing PCell

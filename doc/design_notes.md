@@ -351,6 +351,12 @@ The startup bench read exactly 0 for iemin in a first pass that ended below 90 %
 
 With the quieter OTA, the loop bench's closed-loop operating point at slow_cold, -40 C and code 63, and the two that follow it for the ac analyses, needed ngspice's transient fallback (`direct_operating_point` read 3, `signoff sim signoff/hibtherm.toml loop --corner slow_cold`). Every other corner and temperature read 0, and the margins and sign changes were measured as usual (114 deg there). Three changes to the deck were tried on scratch copies at slow_cold and -40 C: itl1=400 with gminsteps=50 and a nodeset of pg at VDDA - 0.45 V and vsense and tap at 50 mV each raised the count to 8, and srcsteps=40 made the operating point fail outright. The row stays open in signoff/pending.
 
+The element bench's follower-loop operating points at the same corner, temperature and code take the same fallback, as its deck's comments say, and signoff prints a note for that bench in every CI run (revision ff5f891 among them). Its crossover check fails a run that settles without element current, and the pending row for direct_operating_point names this bench too.
+
 In the same run the recovery bench at slow_cold and -40 C stopped on "timestep too small" at node en, 8.7 us into power-up. en now carries 1 pF, as in the startup bench, instead of 100 fF, and the run then read 0.92 us (`signoff sim signoff/hibtherm.toml recovery --corner slow_cold`, scratch copy).
 
 In the CI run of revision cb0c4b8 the planted fault tests/faults/startup_hold_polarity.patch was not counted as caught, because the patched recovery bench at slow_cold and -40 C read iemin as exactly 0 over an empty window, and signoff voided the run. The recovery bench now starts that window no later than its settling window, as the startup bench does. The patched copy then read 24 us at -40 and 110 C, and the unpatched bench 0.76 and 0.92 us as before (`signoff sim signoff/hibtherm.toml recovery --corner slow_cold`).
+
+## First command without PDK_ROOT
+
+`make reading` in a fresh clone with only HOME and PATH set stopped in the layout build with "the kit has no PCell pmos", because the Makefile took the kit's KLayout set-up from PDK_ROOT and nothing set it outside .ci/run. The Makefile now defaults PDK_ROOT to /opt/pdk, as .ci/run does, and layout/build.sh stops with a message naming the path when the kit's KLayout set-up is missing. The same command then printed trimmed_reading_c = 27 at the tt codes 23 and -6964 (fresh clone of ff5f891, schematic leaves with the extracted core).
