@@ -43,14 +43,4 @@ XMDIODE pg pg diode vdda sg13_lv_pmos w=6u l=1u ng=1       ; a mirror unit, so i
 * zero current for more than 10 us.
 XRLOAD top load vssa rppd w=1u l=26u                         ; about 10 kOhm with the switch
 XMLOAD load db vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1   ; short and narrow, 0.4 nA of leakage off top at ff, 110 C
-
-* wire load estimates
-CWD d vssa 2f
-CWDB db vssa 2f
-CWREL released vssa 2f
-CWP1 p1 vssa 1f
-CWDIODE diode vssa 1f
-CWLOAD load vssa 2f
-CWEN en vssa 3f
-CWENB enb vssa 1f
 .ends vi_startup
