@@ -9,7 +9,7 @@ Cen en 0 20f
 
 Xdut vdda 0 en pg top vi_startup
 
-* pg loaded by one mirror unit and the mirror's and Miller capacitor's share
+* pg loaded by one mirror unit, and by the other mirror gates and the OTA's Miller capacitor
 XMunit pg pg vdda vdda sg13_lv_pmos w=6u l=1u ng=1
 .param cpg=4p
 Cpg pg 0 {cpg}

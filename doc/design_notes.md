@@ -360,3 +360,20 @@ In the CI run of revision cb0c4b8 the planted fault tests/faults/startup_hold_po
 ## First command without PDK_ROOT
 
 `make reading` in a fresh clone with only HOME and PATH set stopped in the layout build with "the kit has no PCell pmos", because the Makefile took the kit's KLayout set-up from PDK_ROOT and nothing set it outside .ci/run. The Makefile now defaults PDK_ROOT to /opt/pdk, as .ci/run does, and layout/build.sh stops with a message naming the path when the kit's KLayout set-up is missing. The same command then printed trimmed_reading_c = 27 at the tt codes 23 and -6964 (fresh clone of ff5f891, schematic leaves with the extracted core).
+
+## Start-up layout
+
+vi_startup is drawn as one PMOS row under the vdda rail and one NMOS row over the vssa rail, with six Metal2 tracks between them. The 26 um load resistor lies straight along the vssa rail, and the 0.2 pF timing capacitor sits over the middle of both rows with its bottom plate taken down to that rail. The first two DRC runs failed on two rules:
+
+- NBL.a at the two end well ties. The kit's deck derives a buried layer from any wide NWell, and an ntap1 placed across that layer's corner left a notch narrower than 1 um. The end ties were moved inside it.
+- M2.b between two via pads on the d track, 0.02 um apart. The tracks are now drawn as wide as the pads (0.38 um).
+
+The release time on the extracted layout, from `signoff run signoff/vi_startup.toml`, is given below. The block alone releases later than in the converter, because during the hold only its own pull-down lowers pg here, whereas in the converter the OTA's output stage pulls pg down as well.
+
+| Corner | Release, extracted | Release, schematic with the former wire loads |
+|---|---|---|
+| tt | 2.89 us | 2.76 us |
+| slow_cold | 4.25 us | 4.07 us |
+| fast_hot | 2.16 us | 2.05 us |
+
+The schematic column comes from `signoff sim signoff/vi_startup.toml startup_release --corner CORNER --schematic`, run before the wire loads were removed. The figure depends little on the load of pg. With 1 and 8 pF instead of 4 pF, the extracted block released after 4.10 and 4.48 us at slow_cold and after 2.09 and 2.28 us at fast_hot (`signoff sim signoff/vi_startup.toml startup_release --corner CORNER --at cpg=1p,8p`).
