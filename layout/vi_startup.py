@@ -119,28 +119,28 @@ def main():
     load = nmos("0.3u", "0.13u", 0.0)
     enable_n = nmos("0.15u", "0.13u", right_of(load))
     clear = nmos("0.3u", "0.13u", right_of(enable_n))
-    pull_low = nmos("0.3u", "2u", right_of(clear))
-    pull_high = nmos("0.3u", "2u", right_of(pull_low))
-    inverter_n = nmos("0.15u", "0.13u", right_of(pull_high))
+    pull_lower = nmos("0.3u", "2u", right_of(clear))
+    pull_upper = nmos("0.3u", "2u", right_of(pull_lower))
+    inverter_n = nmos("0.15u", "0.13u", right_of(pull_upper))
     release_n = nmos("0.15u", "0.13u", right_of(inverter_n))
 
     # take the sources down to the rail, across the resistor
-    for device in (load, enable_n, clear, pull_low, inverter_n, release_n):
+    for device in (load, enable_n, clear, pull_lower, inverter_n, release_n):
         device.down([0], sum(VSS_RAIL) / 2)
     to_track(enable_n, 1, "enb")
     to_track(clear, 1, "d")
-    to_track(pull_high, 1, "pg")
+    to_track(pull_upper, 1, "pg")
     to_track(inverter_n, 1, "db")
     to_track(release_n, 1, "released")
-    for device, net in ((load, "db"), (enable_n, "en"), (clear, "enb"), (pull_low, "en"),
-                        (pull_high, "db"), (inverter_n, "d"), (release_n, "db")):
+    for device, net in ((load, "db"), (enable_n, "en"), (clear, "enb"), (pull_lower, "en"),
+                        (pull_upper, "db"), (inverter_n, "d"), (release_n, "db")):
         gate_to_track(device, net)
 
     # join the pull-down pair below the row
     p1_y = NMOS_Y - 0.4
-    pull_low.down([1], p1_y)
-    pull_high.down([0], p1_y)
-    block.box("Metal1", pull_low.strips[1][0], p1_y - LINE / 2, pull_high.strips[0][1], p1_y + LINE / 2)
+    pull_lower.down([1], p1_y)
+    pull_upper.down([0], p1_y)
+    block.box("Metal1", pull_lower.strips[1][0], p1_y - LINE / 2, pull_upper.strips[0][1], p1_y + LINE / 2)
 
     # place the load resistor straight along the rail, its left head under the load switch's drain
     resistor = block.device("rppd", w="1u", l=f"{RES_L:g}u", b="0")
@@ -184,7 +184,7 @@ def main():
     block.box("Metal1", LEFT, VSS_RAIL[0], RIGHT, VSS_RAIL[1])
     block.box("Metal1", LEFT, VDD_RAIL[0], RIGHT, VDD_RAIL[1])
     ptap = block.device("ptap1", w=f"{RIGHT - LEFT - 0.6:.2f}u", l="0.78u")
-    block.place(ptap, LEFT + 0.3, VSS_RAIL[0] + 0.01)
+    block.place(ptap, LEFT + 0.3, VSS_RAIL[0] + 0.03)
     ntap = block.device("ntap1", w="1u", l="1u")
     for x in WELL_TIES:
         block.place(ntap, x, VDD_RAIL[0])
