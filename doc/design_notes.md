@@ -377,3 +377,5 @@ The release time on the extracted layout, from `signoff run signoff/vi_startup.t
 | fast_hot | 2.16 us | 2.05 us |
 
 The schematic column comes from `signoff sim signoff/vi_startup.toml startup_release --corner CORNER --schematic`, run before the wire loads were removed. The figure depends little on the load of pg. With 1 and 8 pF instead of 4 pF, the extracted block released after 4.10 and 4.48 us at slow_cold and after 2.09 and 2.28 us at fast_hot (`signoff sim signoff/vi_startup.toml startup_release --corner CORNER --at cpg=1p,8p`).
+
+Until the layout key is added, the models configuration simulates the start-up's schematic without wire loads. The converter's startup bench still met both of its rows at slow_cold in that state, with 0.119 us as the worst time to 90 % of the ladder current and 143 nA as the least element current (`signoff sim signoff/hibtherm.toml startup --corner slow_cold`, with the start-up, comparator, oscillator core and level buffer from their schematics).
