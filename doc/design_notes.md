@@ -363,12 +363,12 @@ In the CI run of revision cb0c4b8 the planted fault tests/faults/startup_hold_po
 
 ## Start-up layout
 
-vi_startup is drawn as one PMOS row under the vdda rail and one NMOS row over the vssa rail, with six Metal2 tracks between them. The 26 um load resistor lies straight along the vssa rail, and the 0.2 pF timing capacitor sits over the middle of both rows with its bottom plate taken down to that rail. The first two DRC runs failed on two rules:
+vi_startup is drawn as one PMOS row under the vdda rail and one NMOS row over the vssa rail, with six Metal2 tracks between them. The 26 um load resistor lies straight along the vssa rail, and the 0.2 pF timing capacitor sits over the middle of both rows with its bottom plate taken down to that rail. The first DRC run failed on two rules:
 
 - NBL.a at the two end well ties. The kit's deck derives a buried layer from any wide NWell, and an ntap1 placed across that layer's corner left a notch narrower than 1 um. The end ties were moved inside it.
 - M2.b between two via pads on the d track, 0.02 um apart. The tracks are now drawn as wide as the pads (0.38 um).
 
-The release time on the extracted layout, from `signoff run signoff/vi_startup.toml`, is given below. The block alone releases later than in the converter, because during the hold only its own pull-down lowers pg here, whereas in the converter the OTA's output stage pulls pg down as well.
+The release time on the extracted layout, from `signoff run signoff/vi_startup.toml`, is given below. In this bench only the block's own pull-down lowers pg during the hold, since no OTA drives pg.
 
 | Corner | Release, extracted | Release, schematic with the former wire loads |
 |---|---|---|
