@@ -12,7 +12,7 @@ XMP1 inb in vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1   ; fast release edge, its 
 XMN2 d1 inb ds vssa sg13_lv_nmos w=0.3u l=0.13u ng=1  ; switch for the sink
 XMNS ds bias vssa vssa sg13_lv_nmos w=1u l=1u ng=1    ; one third of the comparator's 3 uA diode
 XMP2 d1 inb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ; fast, must finish within the comparator high time
-XCD  d1 vssa cap_cmim w=1.5u l=1.5u                     ; 3.5 fF, with the gates about 7 ns of reset at ss and 27 C
+XCD  d1 vssa cap_cmim w=1.15u l=1.15u                    ; 3.5 fF, with the gates about 7 ns of reset at ss and 27 C
 XMN3 inbd d1 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP3 inbd d1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 
@@ -25,13 +25,5 @@ XMP5 outb inbd vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 * output driver
 XMN6 out outb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ; 10 fF logic pin
 XMP6 out outb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-
-* wire load estimates
-Cw1 inb  vssa 1f
-Cw2 d1   vssa 1f
-Cw3 inbd vssa 1f
-Cw4 outb vssa 2f
-Cw5 out  vssa 2f
-Cw6 ds   vssa 1f
 
 .ends level_buffer
