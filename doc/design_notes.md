@@ -360,3 +360,28 @@ In the CI run of revision cb0c4b8 the planted fault tests/faults/startup_hold_po
 ## First command without PDK_ROOT
 
 `make reading` in a fresh clone with only HOME and PATH set stopped in the layout build with "the kit has no PCell pmos", because the Makefile took the kit's KLayout set-up from PDK_ROOT and nothing set it outside .ci/run. The Makefile now defaults PDK_ROOT to /opt/pdk, as .ci/run does, and layout/build.sh stops with a message naming the path when the kit's KLayout set-up is missing. The same command then printed trimmed_reading_c = 27 at the tt codes 23 and -6964 (fresh clone of ff5f891, schematic leaves with the extracted core).
+
+## Level buffer layout
+
+The level buffer is drawn in two rows of 17.4 by 8.4 um, one column for each stage from the input inverter on the left to the output driver on the right, with its stretch MIM above the delay inverter. Its own configuration, signoff/level_buffer.toml, judges the reset stretch on the extracted netlist: the time from the release of in to the fall of outb, with in driven by a pulse of half the supply through 10 kOhm, bias fed 3 uA into a diode like the comparator's, outb loaded by the reset switch and out by 10 fF. The stretch must be at least 2.5 ns, five time constants of the reset switch at ss, and at most the whole 10 ns dead-time budget.
+
+The first extraction put 2.45 fF of wiring on d1 against the 1 fF estimate, and the stretch rose by about 37 % over the schematic with its estimates. Most of it is the two-row column itself (the switch drains, the delay inverter's gate line and the gate contacts, about 1.4 fF), and the via stack and TopMetal1 strap to the MIM add about 0.6 fF. The strap was cut to the 1.64 um TopMetal1 width and the MIM reduced to 1.15 by 1.15 um, the kit's least MIM area, so that d1 with its 2.34 fF of drawn wiring stays near the 4.5 fF of the schematic with its estimate. Note that the schematic alone now carries about 2.2 fF less on d1 than before, so a simulation of the schematic without the layout reads a stretch about 25 % short until the configuration that uses it takes the layout.
+
+| Reset stretch | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Schematic of revision e9b2fc8, 3.5 fF MIM and 1 fF on d1 | 3.27 ns | 4.38 ns | 3.26 ns |
+| Extracted, 3.5 fF MIM | 4.48 ns | 5.91 ns | 4.17 ns |
+| Extracted, 1.15 um MIM | 3.58 ns | 4.79 ns | 3.35 ns |
+| Schematic, 1.15 um MIM, no wiring | 2.43 ns | 3.32 ns | 2.27 ns |
+
+The extracted rows come from `signoff run signoff/level_buffer.toml`, and the schematic rows from `signoff sim signoff/level_buffer.toml buffer_reset --corner CORNER --schematic`, the first with the revision's spice/level_buffer.sp in a scratch copy of the configuration.
+
+The stretch is meant to rise with VDDA, but at slow_cold (-40 C) it falls. The extracted stretch reads 4.79 ns at 1.08 V and 4.19 ns at 1.32 V (stretch row reset_stretch_supply), and the schematic 3.32 and 2.88 ns. In scratch oscillator runs of the schematic comparator, osc_core and level buffer, fed 1 uA and 3 uA from ideal sources, the whole reset at slow_cold fell from 6.74 ns at 1.08 V to 5.76 ns at 1.32 V, while tt rose from 5.05 to 5.23 ns. The comparator's output peaked at 0.58 to 0.71 V in those runs. Not changed here. The converter's supply_shift must be judged again with the drawn buffer in place.
+
+Other failures met while drawing:
+
+- The first DRC run failed NBL.a at the well ties. The KLayout deck derives a buried layer from any NWell more than 3 um across, and with a 3.5 um well that band left slivers beside the ties' own nBuLay. The well is now 2.9 um tall, with the ties in line with the top of the vdda rail.
+- M1.e failed where the sink-to-switch bar ran 0.2 um from the vssa rail over more than 1 um. The bar was raised to leave 0.25 um.
+- LVS first found ds and n4 on vssa, because the column helper took every NMOS source to the rail. The switch and the upper NAND transistor now keep their sources off the rail.
+- TM1.a failed when the strap stopped short of the MIM's top plate, which the kit draws 1.26 um wide for small MIMs. The strap now covers the whole plate.
+- With a fixed 0.6 V input the bench found no outb pulse at slow_cold and 1.32 V, because the input inverter did not trip. The pulse now peaks at half the supply, near what the comparator gives.
