@@ -11,16 +11,16 @@ PAD = 0.6
 
 # Rows: NMOS tops in line, PMOS bottoms in line
 NMOS_TOP = 2.5
-PMOS_BOTTOM = 5.4
+PMOS_BOTTOM = 3.9
 VSSA_Y = 0.0
-VDDA_Y = 7.45
+VDDA_Y = 5.95
 VDDA_WIDTH = 0.6
 
-# Channel tracks between the rows
-JOIN_Y = 3.6
-OUTB_Y = 4.5
-INB_Y = 4.7
-NAND_Y = 4.9
+# Track heights
+JOIN_Y = 3.4
+OUTB_Y = 1.2
+INB_Y = 4.4
+NAND_Y = 3.4
 BIAS_Y = 1.2
 BAR_Y = 0.7
 
@@ -116,7 +116,7 @@ def main():
     bar(block, nand_b_p.strips[1][0], nand_a_p.strips[1][1], NAND_Y)
 
     # run inb over to the NAND on Metal3
-    # The track stays 1.1 um above the d1 via stack, because inb rises as d1 starts to fall.
+    # The track runs over the PMOS row, 1 um from the d1 via stack, because inb rises as d1 starts to fall.
     block.via(inb_x, INB_Y, "Metal1", "Metal3")
     block.via(nand_a_n.gate.x, INB_Y, "Metal2", "Metal3")
     line(block, "Metal3", inb_x, INB_Y, nand_a_n.gate.x, INB_Y)
@@ -126,11 +126,12 @@ def main():
     out_x = join_drains(block, driver_n, driver_p)
     feed(block, outb_x, driver_n.gate.x)
 
-    # bring in, out and outb to their edge pads
+    # bring in, out and outb to their edge pads, outb below the row
     line(block, "Metal2", LEFT + PAD / 2, JOIN_Y, input_n.gate.x, JOIN_Y)
     pad(block, LEFT + PAD / 2, JOIN_Y)
     feed(block, out_x, RIGHT - PAD / 2)
     pad(block, RIGHT - PAD / 2, JOIN_Y)
+    line(block, "Metal2", driver_n.gate.x, driver_n.gate.y, driver_n.gate.x, OUTB_Y)
     line(block, "Metal2", driver_n.gate.x, OUTB_Y, RIGHT - PAD / 2, OUTB_Y)
     pad(block, RIGHT - PAD / 2, OUTB_Y)
 
