@@ -9,7 +9,7 @@ Ibias vdda bias 3u
 XMB bias bias 0 0 sg13_lv_nmos w=3u l=1u ng=3
 
 * comparator-like output
-* The comparator's output peaks near half the supply (0.54 to 0.71 V over the corners), and
+* The comparator's output peaks near half the supply (0.54 to 0.72 V over the corners), and
 * the edges are kept fast so that the stretch is the buffer's own.
 Vin in_src 0 pulse(0 {vdd/2} 20n 0.2n 0.2n 30n 200n)
 Rin in_src in 10k

@@ -12,7 +12,7 @@ XMP1 inb in vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1   ; fast release edge, its 
 XMN2 d1 inb ds vssa sg13_lv_nmos w=0.3u l=0.13u ng=1  ; switch for the sink
 XMNS ds bias vssa vssa sg13_lv_nmos w=1u l=1u ng=1    ; one third of the comparator's 3 uA diode
 XMP2 d1 inb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ; fast, must finish within the comparator high time
-XCD  d1 vssa cap_cmim w=1.15u l=1.15u                  ; least MIM area (2.2 fF), since the drawn d1 wiring adds 2.1 fF where 1 fF was planned
+XCD  d1 vssa cap_cmim w=1.27u l=1.27u                  ; 2.6 fF, since the drawn d1 wiring adds 2.1 fF where 1 fF was planned
 XMN3 inbd d1 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP3 inbd d1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 

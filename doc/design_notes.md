@@ -365,18 +365,18 @@ In the CI run of revision cb0c4b8 the planted fault tests/faults/startup_hold_po
 
 The level buffer is drawn in two rows of 17.4 by 6.9 um, one column for each stage from the input inverter on the left to the output driver on the right, with its stretch MIM above the delay inverter. Its own configuration, signoff/level_buffer.toml, judges the reset stretch on the extracted netlist. The stretch is the time from the release of in to the fall of outb, with in driven by a pulse of half the supply through 10 kOhm, bias fed 3 uA into a diode like the comparator's, outb loaded by the reset switch and out by 10 fF. It must be at least 2.5 ns, five time constants of the reset switch at ss, and at most the whole 10 ns dead-time budget.
 
-The first extraction put 2.45 fF of wiring on d1 against the 1 fF estimate, and the stretch rose by about 37 % over the schematic with its estimates. In scratch extractions with and without them, the via stack, the TopMetal1 strap and the MIM's edges made about 0.9 fF of it. Because the kit's TopMetal1 must be 1.64 um wide and must cover the top plate, a strap that small still lies over the bottom plate's margin. The channel between the rows was narrowed from 2.9 to 1.4 um (inb now runs on Metal3 over the PMOS row and outb leaves below the NMOS row), and the MIM was reduced to 1.15 by 1.15 um, the kit's least MIM area. d1 now carries 2.06 fF of wiring (0.45 fF of it to vdda through the well under XMP2 and XMP3), and the extracted stretch is within 3 % of the schematic with its estimate at tt and slow_cold. Note that the schematic alone now has about 2.4 fF less on d1 than before, so a simulation of the schematic without the layout reads a stretch about 25 % short until the configuration that uses it takes the layout.
+The first extraction put 2.45 fF of wiring on d1 against the 1 fF estimate, and the stretch rose by 22 to 28 % over the schematic with its estimates. In scratch extractions with and without them, the via stack, the TopMetal1 strap and the MIM's edges made about 0.9 fF of it. Because the kit's TopMetal1 must be 1.64 um wide and must cover the top plate, a strap to a small MIM still lies over the bottom plate's margin. The channel between the rows was narrowed from 2.9 to 1.4 um (inb now runs on Metal3 over the PMOS row and outb leaves below the NMOS row), which cut the wiring on d1 to 2.07 fF, 0.45 fF of it to vdda through the well under XMP2 and XMP3. The MIM was then reduced to 1.27 by 1.27 um (2.6 fF), and the extracted stretch is within 2.1 % of the schematic with its estimates at every corner. A 1.15 um MIM, the kit's least area, read 5 to 8 % short. Note that the schematic alone now has 2 fF less on d1 than before (1 fF less MIM and no estimate), so a simulation of the schematic without the layout reads a stretch about 23 % short until the configuration that uses it takes the layout.
 
 | Reset stretch | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Schematic of revision e9b2fc8, 3.5 fF MIM and 1 fF on d1 | 3.27 ns | 4.38 ns | 3.26 ns |
+| Schematic of revision e9b2fc8, 3.5 fF MIM and 1 fF on d1 | 3.52 ns | 4.86 ns | 3.26 ns |
 | Extracted, first layout, 3.5 fF MIM and 2.45 fF on d1 | 4.48 ns | 5.91 ns | 4.17 ns |
-| Extracted, as drawn, 1.15 um MIM and 2.06 fF on d1 | 3.31 ns | 4.47 ns | 3.09 ns |
-| Schematic alone, 1.15 um MIM and no wiring | 2.43 ns | 3.32 ns | 2.27 ns |
+| Extracted, as drawn, 2.6 fF MIM and 2.07 fF on d1 | 3.58 ns | 4.80 ns | 3.33 ns |
+| Schematic alone, 2.6 fF MIM and no wiring | 2.69 ns | 3.65 ns | 2.51 ns |
 
 The extracted rows come from `signoff run signoff/level_buffer.toml`, and the schematic rows from `signoff sim signoff/level_buffer.toml buffer_reset --corner CORNER --schematic`, the first with that revision's spice/level_buffer.sp in a scratch copy of the configuration.
 
-The stretch is meant to rise with VDDA, but at slow_cold (-40 C) it falls. The extracted stretch reads 4.47 ns at 1.08 V and 3.89 ns at 1.32 V (stretch row reset_stretch_supply), and the schematic alone 3.32 and 2.88 ns. In scratch oscillator runs of the schematic comparator, osc_core and level buffer with their wire estimates, fed 1 uA and 3 uA from ideal sources, the whole reset at slow_cold fell from 6.74 ns at 1.08 V to 5.76 ns at 1.32 V, while at tt it rose from 5.05 to 5.23 ns. The comparator's output peaked at 0.54 to 0.71 V in those runs. Nothing was changed for it here, and the converter's supply_shift must be judged again with the drawn buffer in place.
+The stretch is meant to rise with VDDA, but at slow_cold (-40 C) it falls. The extracted stretch reads 4.80 ns at 1.08 V and 4.22 ns at 1.32 V (stretch row reset_stretch_supply), and the schematic of revision e9b2fc8 4.86 and 4.19 ns in the same bench. In scratch oscillator runs of the schematic comparator, osc_core and level buffer of that revision, fed 1 uA and 3 uA from ideal sources, the whole reset at slow_cold fell from 7.35 ns at 1.08 V to 6.11 ns at 1.32 V, while it rose from 5.42 to 5.55 ns at tt and from 4.80 to 5.51 ns at fast_hot. The comparator's output peaked at 0.54 to 0.72 V in those runs. Nothing was changed for it here, since the drawn buffer keeps the schematic's behaviour.
 
 Other failures met while drawing:
 
