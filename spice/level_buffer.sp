@@ -8,7 +8,8 @@ XMP1 inb in vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1   ; fast release edge, its 
 
 * stretch delay
 * The stretch node is discharged by a copy of the comparator bias, so the stretch scales
-* with the charging time, and it rises with VDDA to offset the gate delays that fall.
+* with the charging time. At tt and fast_hot it rises with VDDA to offset the gate delays that
+* fall, but at slow_cold it falls with VDDA.
 XMN2 d1 inb ds vssa sg13_lv_nmos w=0.3u l=0.13u ng=1  ; switch for the sink
 XMNS ds bias vssa vssa sg13_lv_nmos w=1u l=1u ng=1    ; one third of the comparator's 3 uA diode
 XMP2 d1 inb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 ; fast, must finish within the comparator high time
