@@ -379,3 +379,28 @@ The release time on the extracted layout, from `signoff run signoff/vi_startup.t
 The schematic column comes from `signoff sim signoff/vi_startup.toml startup_release --corner CORNER --schematic`, run before the wire loads were removed. The figure depends little on the load of pg. With 1 and 8 pF instead of 4 pF, the extracted block released after 4.10 and 4.48 us at slow_cold and after 2.09 and 2.28 us at fast_hot (`signoff sim signoff/vi_startup.toml startup_release --corner CORNER --at cpg=1p,8p`).
 
 Until the layout key is added, the models configuration simulates the start-up's schematic without wire loads. The converter's startup bench still met both of its rows at slow_cold in that state, with 0.119 us as the worst time to 90 % of the ladder current and 143 nA as the least element current (`signoff sim signoff/hibtherm.toml startup --corner slow_cold`, with the start-up, comparator, oscillator core and level buffer from their schematics).
+
+## Level buffer layout
+
+The level buffer is drawn in two rows of 17.4 by 6.9 um, one column for each stage from the input inverter on the left to the output driver on the right, with its stretch MIM above the delay inverter. Its own configuration, signoff/level_buffer.toml, judges the reset stretch on the extracted netlist. The stretch is the time from the release of in to the fall of outb, with in driven by a pulse of half the supply through 10 kOhm, bias fed 3 uA into a diode like the comparator's, outb loaded by the reset switch and out by 10 fF. It must be at least 2.5 ns, five time constants of the reset switch at ss, and at most the whole 10 ns dead-time budget.
+
+The first extraction put 2.45 fF of wiring on d1 against the 1 fF estimate, and the stretch rose by 22 to 28 % over the schematic with its estimates. In scratch extractions with and without them, the via stack, the TopMetal1 strap and the MIM's edges made about 0.9 fF of it. Because the kit's TopMetal1 must be 1.64 um wide and must cover the top plate, a strap to a small MIM still lies over the bottom plate's margin. The channel between the rows was narrowed from 2.9 to 1.4 um (inb now runs on Metal3 over the PMOS row and outb leaves below the NMOS row), which cut the wiring on d1 to 2.07 fF, 0.45 fF of it to vdda through the well under XMP2 and XMP3. The MIM was then reduced to 1.27 by 1.27 um (2.6 fF), and the extracted stretch is within 2.1 % of the schematic with its estimates at every corner. A 1.15 um MIM, the kit's least area, read 5 to 8 % short. Note that the schematic alone now has 2 fF less on d1 than before (1 fF less MIM and no estimate), so a simulation of the schematic without the layout reads a stretch about 23 % short until the configuration that uses it takes the layout.
+
+| Reset stretch | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Schematic of revision e9b2fc8, 3.5 fF MIM and 1 fF on d1 | 3.52 ns | 4.86 ns | 3.26 ns |
+| Extracted, first layout, 3.5 fF MIM and 2.45 fF on d1 | 4.48 ns | 5.91 ns | 4.17 ns |
+| Extracted, as drawn, 2.6 fF MIM and 2.07 fF on d1 | 3.58 ns | 4.80 ns | 3.33 ns |
+| Schematic alone, 2.6 fF MIM and no wiring | 2.69 ns | 3.65 ns | 2.51 ns |
+
+The extracted rows come from `signoff run signoff/level_buffer.toml`, and the schematic rows from `signoff sim signoff/level_buffer.toml buffer_reset --corner CORNER --schematic`, the first with that revision's spice/level_buffer.sp in a scratch copy of the configuration.
+
+The stretch is meant to rise with VDDA, but at slow_cold (-40 C) it falls. The extracted stretch reads 4.80 ns at 1.08 V and 4.22 ns at 1.32 V (stretch row reset_stretch_supply), and the schematic of revision e9b2fc8 4.86 and 4.19 ns in the same bench. In scratch oscillator runs of the schematic comparator, osc_core and level buffer of that revision, fed 1 uA and 3 uA from ideal sources, the whole reset at slow_cold fell from 7.35 ns at 1.08 V to 6.11 ns at 1.32 V, while it rose from 5.42 to 5.55 ns at tt and from 4.80 to 5.51 ns at fast_hot. The comparator's output peaked at 0.54 to 0.72 V in those runs. Nothing was changed for it here, since the drawn buffer keeps the schematic's behaviour.
+
+Other failures met while drawing:
+
+- The first DRC run failed NBL.a at the well ties. The KLayout deck derives a buried layer from any NWell more than 3 um across, and with a 3.5 um well that band left slivers beside the ties' own nBuLay. The well is now 2.9 um tall, with the ties in line with the top of the vdda rail.
+- M1.e failed where the sink-to-switch bar ran 0.2 um from the vssa rail over more than 1 um. The bar was raised to leave 0.25 um.
+- LVS first found ds and n4 on vssa, because the column helper took every NMOS source to the rail. The switch and the upper NAND transistor now keep their sources off the rail.
+- TM1.a failed when the strap stopped short of the MIM's top plate, which the kit draws 1.26 um wide for small MIMs. The strap now covers the whole plate.
+- With a fixed 0.6 V input the bench found no outb pulse at slow_cold and 1.32 V, because the input inverter did not trip. The pulse now peaks at half the supply, near what the comparator gives.
