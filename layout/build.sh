@@ -13,8 +13,8 @@ fi
 export KLAYOUT_PATH
 mkdir -p build/gds
 
-# Run each block's script, one at a time because of the kit's PCells
-for script in layout/*.py; do
+# Run each block's script, one at a time because of the kit's PCells, and the top last
+for script in $(ls layout/*.py | grep -v hibtherm_analog) layout/hibtherm_analog.py; do
     case $script in
         layout/kit.py | layout/snapshot.py) continue ;;
     esac

@@ -9,8 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LAYER_PROPERTIES = Path(os.environ["KLAYOUT_PATH"]) / "tech" / "sg13g2.lyp"
 CELLS = sorted(path.stem for path in Path(__file__).resolve().parent.glob("*.py") if path.stem not in ("kit", "snapshot"))
 
-# One scale for every whole-cell view, and a finer one for the close views
+# One scale for every whole-cell view, a finer one for small cells and the close views
 PIXELS_PER_UM = 8
+SMALL_PIXELS_PER_UM = 24
+SMALL_UM = 60.0
 CLOSE_PIXELS_PER_UM = 40
 MARGIN_UM = 2.0
 SCALE_BAR_UM = 10.0
@@ -70,6 +72,13 @@ def snapshot(name, gds, view_box, scale, bar_um, suffix=""):
     ruler.style = pya.Annotation.StyleRuler
     ruler.fmt = f"{bar_um:g} um"
     view.insert_annotation(ruler)
+    # name each placed block at its centre
+    names = cellview.layout().layer(235, LABEL_DATATYPE)
+    for instance in cellview.cell.each_inst():
+        if instance.cell.name.startswith(("sg13", "nmos", "pmos", "cmim", "rppd", "ptap", "ntap")) or instance.cell.is_pcell_variant():
+            continue
+        centre = instance.dbbox().center()
+        cellview.cell.shapes(names).insert(pya.DText(instance.cell.name, centre.x, centre.y))
     view.add_missing_layers()
 
     # show the drawing layers and labels only
@@ -93,7 +102,8 @@ for name in CELLS:
     layout = pya.Layout()
     layout.read(str(gds))
     whole = layout.top_cell().dbbox().enlarged(MARGIN_UM, MARGIN_UM)
-    snapshot(name, gds, whole, PIXELS_PER_UM, SCALE_BAR_UM)
+    scale = SMALL_PIXELS_PER_UM if whole.width() < SMALL_UM else PIXELS_PER_UM
+    snapshot(name, gds, whole, scale, SCALE_BAR_UM)
     if name in CLOSE_VIEWS:
         tag, left, right = CLOSE_VIEWS[name]
         close = pya.DBox(left, whole.bottom, right, whole.top)

@@ -1,4 +1,5 @@
 * hibtherm analog top
+
 .subckt hibtherm_analog VDDA VSSA en vref s0 s1 s2 s3 s4 s5 osc_out
 
 * converter
@@ -9,13 +10,8 @@ Xstartup VDDA VSSA en pg top vi_startup
 Xmirror VDDA VSSA pg top iosc icmp iota ielem pmos_mirror
 
 * oscillator
-Xoscillator VDDA VSSA iosc icmp vref osc_out relax_osc
+Xcomparator VDDA VSSA iosc vref trip icmp comparator
+Xcore VSSA iosc rst osc_core
+Xbuffer VDDA VSSA trip osc_out rst icmp level_buffer
 
-* wire load estimates
-Cw_vsense vsense VSSA 5f
-Cw_tap tap VSSA 5f
-Cw_pg pg VSSA 10f
-Cw_top top VSSA 5f
-Cw_iosc iosc VSSA 5f
-Cw_icmp icmp VSSA 5f
 .ends hibtherm_analog

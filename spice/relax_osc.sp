@@ -6,7 +6,4 @@ Xcmp   vdda vssa iosc vref trip icmp comparator
 Xcore  vssa iosc rst osc_core
 Xbuf   vdda vssa trip out rst icmp level_buffer
 
-* wire load estimates
-Cw1 trip vssa 2f
-
 .ends relax_osc
