@@ -18,11 +18,4 @@ XMP2 x y vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1   ; minimum area, node x set
 * second stage
 XMP3 out x vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ; 1.5 times XMP2 for zero systematic offset
 
-* wire load estimates
-Cw1 x    vssa 1f
-Cw2 y    vssa 1f
-Cw3 tail vssa 1f
-Cw4 out  vssa 2f
-Cw5 icmp vssa 2f
-
 .ends comparator
