@@ -9,7 +9,7 @@ from kit import Block, Mos  # noqa: E402
 LINE = 0.3
 RAIL = 0.8
 PAD = 0.6
-LEFT, RIGHT = -1.5, 16.6
+LEFT, RIGHT = -1.5, 16.2
 
 # Rows from the bottom: vssa rail, bias NMOS, input pair, loads and second stage, vdda rail
 VSSA_Y = 0.0
@@ -18,16 +18,16 @@ BIAS_DRAIN = 3.5
 TAIL_Y = 4.3
 PAIR_Y = 4.9
 X_BAR = 7.1
+INN_Y = 7.7
 Y_BAR = 8.3
-INN_Y = 9.1
-LOAD_DRAIN = 9.9
-LOAD_Y = 10.6
-VDDA_Y = 12.35
+LOAD_DRAIN = 9.1
+LOAD_Y = 9.8
+VDDA_Y = 11.55
 
 PAIR_X = [0.6, 2.8, 5.8, 8.8, 11.8, 14.9]
 LOAD_X = 0.28
 LOAD_PITCH = 1.75
-BIAS_X = {"XMB": 1.4, "XMS": 7.08, "XMT": 9.7}
+BIAS_X = {"XMB": 1.4, "XMS": 7.2, "XMT": 9.8}
 
 
 def line(block, layer, x1, y1, x2, y2):
@@ -149,12 +149,11 @@ def main():
     bar(block, copy.strips[1][0] - 0.1, x_x, LOAD_DRAIN)
 
     # take out straight down to the sink below and across to the right-hand pad
-    out_x = second.centre(1)
-    bar(block, second.strips[1][0] - 0.1, second.strips[1][1] + 0.1, LOAD_DRAIN)
+    out_x = bias["XMS"].centre(1)
+    bar(block, second.strips[1][0] - 0.1, out_x + 0.19, LOAD_DRAIN)
     block.via(out_x, LOAD_DRAIN, "Metal1", "Metal3")
     line(block, "Metal3", out_x, LOAD_DRAIN, out_x, BIAS_DRAIN)
     block.via(out_x, BIAS_DRAIN, "Metal1", "Metal3")
-    bar(block, out_x - 0.19, bias["XMS"].strips[1][1], BIAS_DRAIN)
     block.wire("Metal2", out_x, LOAD_DRAIN, RIGHT - 0.3, LOAD_DRAIN, 0.2)
     ports.append(pad(block, "out", RIGHT, LOAD_DRAIN, -1))
 
@@ -168,7 +167,7 @@ def main():
     ntap = block.device("ntap1", w="1u", l="1u")
     block.place(ntap, tap_x, VDDA_Y - 0.6)
     ptap = block.device("ptap1", w="0.78u", l="0.78u")
-    for x in (LEFT + 0.2, 3.0, 6.2, 9.2, 13.3, 15.5):
+    for x in (LEFT + 0.2, 3.0, 6.2, 9.2, 13.3, 15.2):
         block.place(ptap, x, VSSA_Y - 0.39)
     block.label("Metal1", "vssa", 5.0, VSSA_Y)
     block.label("Metal1", "vdda", 5.0, VDDA_Y)
