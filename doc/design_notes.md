@@ -360,3 +360,37 @@ In the CI run of revision cb0c4b8 the planted fault tests/faults/startup_hold_po
 ## First command without PDK_ROOT
 
 `make reading` in a fresh clone with only HOME and PATH set stopped in the layout build with "the kit has no PCell pmos", because the Makefile took the kit's KLayout set-up from PDK_ROOT and nothing set it outside .ci/run. The Makefile now defaults PDK_ROOT to /opt/pdk, as .ci/run does, and layout/build.sh stops with a message naming the path when the kit's KLayout set-up is missing. The same command then printed trimmed_reading_c = 27 at the tt codes 23 and -6964 (fresh clone of ff5f891, schematic leaves with the extracted core).
+
+## Drawn comparator and its trip delay
+
+The comparator is drawn by layout/comparator.py in 17.7 x 12.7 um. The input pair is one row of dummy, B, A, A, B and dummy (A on inp, B on inn), and each unit has two 1 um fingers around a shared drain, so XMN1 and XMN2 are now four-finger devices in the schematic too. XMP1 and XMP2 sit side by side in one orientation between two dummies, with XMP3 beside them. The block's own row, trip_delay in signoff/comparator.toml, times out from the moment inp ramps through inn at 1 V/us until out crosses the level buffer's inverter threshold, at 27 C and each corner's process and supply. Its 5 ns limit is half of the 10 ns of dead time that 2 % of the 500 ns period allows.
+
+| Trip delay | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Schematic without wire loads | 3.51 ns | 3.70 ns | 3.33 ns |
+| First layout, extracted | | 5.07 to 5.38 ns over the three corners | |
+| Present layout, extracted | 4.71 ns | 4.90 ns | 4.53 ns |
+
+The schematic figures come from `signoff sim signoff/comparator.toml comparator_trip --corner CORNER --schematic`, the layout figures from `signoff run signoff/comparator.toml`.
+
+The first layout missed the row because of its wiring, about 2.7 fF on x and 2.3 fF on out against the 1 and 2 fF that the schematic had estimated. Moving x to the inner units and sharing each unit's drain between two fingers shortened x's drain bar and cut its drain area to about half, but left the delay at 5.41 ns at slow_cold. In that layout, deleting the capacitors of x or of out from the extracted netlist took 1.6 or 0.9 ns off at slow_cold. Deleting the 0.33 fF between x and y took 0.23 ns off, about twice as much per femtofarad as x's 0.67 fF to vdda, because y moves against x (scratch runs of the trip deck). The delay came down with shorter and better separated wires. XMS now sits under XMP3, so out drops straight to it, and the out pad is taken from the load row. The inn line runs between the two drain bars, which lowers the load row by 0.8 um, and out's riser is about 1.9 um from x's. The coupling from x to out fell from 0.23 to 0.12 fF, and slow_cold went from 5.28 to 4.90 ns.
+
+The kit's rule deck derives a buried layer from every NWell wider than 3 um in both directions (the well shrunk by 1.5 um and grown by 0.5 um). The first well was 3.3 um tall, and next to the ntap its derived layer was narrower than 1 um, so NBL.a failed. The load row's well is now 2.97 um tall, with its ntap beside XMP3.
+
+With a layout key in signoff/hibtherm.toml that pointed at signoff's own extraction, the model bench stopped with "4 devices match the pair device on inp, expected one". Its mismatch reader needs the fingers merged and the dummies dropped, as for the core blocks, so the key must name build/reduced/comparator.spice from tools/reduce_netlist.py, and the Makefile's extracted target must list the comparator. On that netlist the trip delay read 4.44 ns at tt and 4.64 ns at slow_cold, against 4.71 and 4.90 ns on signoff's extraction (scratch runs of the trip deck).
+
+## Dead time, fourth attempt
+
+With the drawn comparator the model bench reads a dead time of 2.44 % at tt (12.28 ns), and the sensor bench a supply current of 12.75 uA. Both figures come from `signoff sim signoff/hibtherm.toml model --corner tt` and `sensor --corner tt` with a temporary layout key for the comparator on build/reduced/comparator.spice. In the oscillator at tt and 27 C, x is at 1.02 V 20 ns before the ramp crosses vref and at 0.73 V when it does, and out crosses the inverter threshold 4.4 ns later. A DC sweep puts that crossing 1.6 mV before vref. x is therefore not held at VDDA before a trip, and the delay is set by the bandwidth of the two stages rather than by a slew from VDDA.
+
+The two routes named under "Dead time above 2 % of the period" were tried with the drawn comparator's extracted netlist and its sizes changed. The dead time and the period's change from 1.08 to 1.32 V come from scratch oscillator runs as in the earlier attempts, and the rows marked model from the model bench at tt. The offset is the input at which out crosses the threshold in a DC sweep of the trip deck at tt.
+
+| Design | Dead time, tt, 27 C | Offset | Period change, 27 C, tt / ss | Period change, 110 C, tt / ss | Supply current, tt |
+|---|---|---|---|---|---|
+| As drawn | 2.44 % (model) | -1.58 mV | +0.10 % / -0.08 % | +0.23 % / +0.11 % | 12.75 uA |
+| PMOS clamp 0.3/0.13 um from x to tail, gate on icmp, tail and sink 1.25 times | 2.03 % | -1.91 mV | broken at tt and 1.32 V (2.19 ns of dead time) | no oscillation at tt and 1.32 V | not run |
+| PMOS clamp 1 to 4 um wide from x to tail, gate on y | 2.54 to 2.86 % | -1.58 mV | not run | not run | not run |
+| Tail and sink 1.5 times (4.5 and 2.25 uA) | 2.11 % (model) | -1.40 mV | +0.06 % / -0.11 % | +0.22 % / +0.11 % | 14.20 uA |
+| Tail and sink 2 times (6 and 3 uA) | 1.96 % (model) | -1.24 mV | +0.03 % / -0.13 % | +0.21 % / +0.11 % | 15.79 uA |
+
+A clamp whose gate is on icmp holds x near icmp plus a PMOS threshold, about 0.8 V, which does not follow VDDA. At 1.32 V that is close to XMP3's turn-on, and the oscillator failed there. A clamp referred to y is off near the trip and only adds capacitance to x. More current in the tail and in XMS, with XMP3 kept at 0.6 um, made the comparator faster without an earlier trip, and unlike attempts 1 to 3 it did not make the period follow the supply more. Only twice the current met 2 %, and it needs 15.79 uA against the 15 uA limit. The drawn comparator is kept with its 3 uA tail, and the dead_time row stays in signoff/pending. The dead time could still be cut by a smaller load on out, where the level buffer's input inverter is most of the capacitance, or by current taken from another block.
