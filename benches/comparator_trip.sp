@@ -15,7 +15,7 @@ Vramp inp 0 PWL(0 0.2 100n 0.2 500n 0.6)
 
 Xcmp vdda 0 inp inn out icmp comparator
 
-* level buffer input inverter and its wire
+* level buffer input inverter, the trip wire and the gates on inb
 XMN1 inb out 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMP1 inb out vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 Ctrip out 0 2f

@@ -73,8 +73,8 @@ def main():
 
     # place the input pair as dummy B A A B dummy, A on inp and B on inn
     # The x side sits in the middle, so that its drain bar, the slow node's wire, is short.
-    # Each side is two units of two fingers around a shared drain, which keeps the
-    # drain junction on x as small as the schematic's two-finger device.
+    # Each side is two units of two fingers around a shared drain, which halves the
+    # drain junction on x against single-finger units.
     units = []
     for index, x in enumerate(PAIR_X):
         if index in (0, 5):
@@ -157,11 +157,12 @@ def main():
     block.wire("Metal2", out_x, LOAD_DRAIN, RIGHT - 0.3, LOAD_DRAIN, 0.2)
     ports.append(pad(block, "out", RIGHT, LOAD_DRAIN, -1))
 
-    # draw the rails, the well and the ties
+    # draw the rails
     block.box("Metal1", LEFT, VSSA_Y - RAIL / 2, RIGHT, VSSA_Y + RAIL / 2)
     block.box("Metal1", LEFT, VDDA_Y - RAIL / 2, RIGHT, VDDA_Y + RAIL / 2)
-    # Keep the well under 3 um tall, or the rule deck derives a buried layer from it.
-    # The rail sits high in it to keep vdda away from the second-stage gate on x.
+
+    # draw the well and the ties
+    # The well stays under 3 um tall, or the rule deck derives a buried layer from it.
     tap_x = second.strips[1][1] + 1.2
     block.box("NWell", LOAD_X - 1.0, LOAD_Y - 0.51, tap_x + 1.3, VDDA_Y + RAIL / 2 + 0.31)
     ntap = block.device("ntap1", w="1u", l="1u")
@@ -169,6 +170,8 @@ def main():
     ptap = block.device("ptap1", w="0.78u", l="0.78u")
     for x in (LEFT + 0.2, 3.0, 6.2, 9.2, 13.3, 15.2):
         block.place(ptap, x, VSSA_Y - 0.39)
+
+    # label the rails
     block.label("Metal1", "vssa", 5.0, VSSA_Y)
     block.label("Metal1", "vdda", 5.0, VDDA_Y)
     ports += [("vssa", 5.0, VSSA_Y), ("vdda", 5.0, VDDA_Y)]
