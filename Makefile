@@ -28,12 +28,12 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 pictures: gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/snapshot.py
 
-# Extract the drawn core and reduce it for simulation
-DRAWN := ptat_element vi_ota pmos_mirror trim_ladder
+# Extract the drawn leaves and reduce them for simulation
+DRAWN := ptat_element vi_ota pmos_mirror trim_ladder vi_startup comparator osc_core level_buffer
 extracted: gds
 	@mkdir -p build/reduced
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
-	for cell in ptat_element vi_ota pmos_mirror; do \
+	for cell in ptat_element vi_ota pmos_mirror vi_startup comparator osc_core level_buffer; do \
 		python3 tools/reduce_netlist.py --dummies build/gds/$$cell.dummies \
 			build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
 	done

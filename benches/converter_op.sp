@@ -47,14 +47,6 @@ Vramp iosc 0 0.5
 Vosc_supply vdda vdda_osc 0
 Xcomparator vdda_osc 0 iosc vref trip icmp comparator
 
-* wire load estimates of hibtherm_analog
-Cw_vsense vsense 0 5f
-Cw_tap tap 0 5f
-Cw_pg pg 0 10f
-Cw_top top 0 5f
-Cw_iosc iosc 0 5f
-Cw_icmp icmp 0 5f
-
 * second ladder at the same code for R_tap, fed 1 uA on its own supply to keep it out of the total
 Vdd_ref vdda_ref 0 {vdd}
 Iref 0 ref_top 1u

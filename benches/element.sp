@@ -47,14 +47,6 @@ Rreset reset_src reset 1k
 Cosc osc_out 0 10f
 Cfree reset_free 0 10f
 
-* add the wire load estimates of hibtherm_analog
-Cw_vsense vsense 0 5f
-Cw_tap tap 0 5f
-Cw_pg pg 0 10f
-Cw_top top 0 5f
-Cw_iosc iosc 0 5f
-Cw_icmp icmp 0 5f
-
 * break the follower loop at its gate
 * hibtherm_analog ties fg to ielem. Voltage and current injection are combined
 * (Middlebrook), so the result does not rest on the gate's high impedance alone.

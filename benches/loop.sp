@@ -39,14 +39,6 @@ Rreset_closed reset_src reset 1k
 Cpin osc_out 0 10f
 Cfree reset_free 0 10f
 
-* wire load estimates of hibtherm_analog
-Cw_vsense vsense 0 5f
-Cw_tap tap 0 5f
-Cw_pg pg 0 10f
-Cw_top top 0 5f
-Cw_iosc iosc 0 5f
-Cw_icmp icmp 0 5f
-
 * second converter, opened at pg for the dc sweep
 * pg is driven from the bench through 1k and the OTA output is left open, which is
 * all a dc sweep needs. It shares only the supply, enable, reference and code.

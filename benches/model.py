@@ -105,11 +105,6 @@ Cref vref 0 10p
 Xoscillator vdda 0 iosc icmp vref osc_out relax_osc
 Cpin osc_out 0 10f
 
-* wire load estimates of hibtherm_analog
-Cw_pg pg 0 10f
-Cw_iosc iosc 0 5f
-Cw_icmp icmp 0 5f
-
 * Hold the local truncation error to its plain estimate, as the conversion deck does
 .options trtol=1
 .ic v(iosc)=0

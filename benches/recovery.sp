@@ -54,14 +54,6 @@ Vae ielem_m ielem 0
 Xoscillator vdda 0 iosc icmp vref osc_out relax_osc
 Cosc osc_out 0 10f
 
-* wire load estimates of hibtherm_analog
-Cw_vsense vsense 0 5f
-Cw_tap tap 0 5f
-Cw_pg pg 0 10f
-Cw_top top 0 5f
-Cw_iosc iosc 0 5f
-Cw_icmp icmp 0 5f
-
 * Hold the local truncation error to its plain estimate, as the startup bench does,
 * because the start-up and the OTA can ring near 30 MHz at -40 C.
 .options trtol=1

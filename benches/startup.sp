@@ -45,14 +45,6 @@ Vae ielem_m ielem 0
 Xoscillator vdda 0 iosc icmp vref osc_out relax_osc
 Cosc osc_out 0 10f
 
-* wire load estimates of hibtherm_analog
-Cw_vsense vsense 0 5f
-Cw_tap tap 0 5f
-Cw_pg pg 0 10f
-Cw_top top 0 5f
-Cw_iosc iosc 0 5f
-Cw_icmp icmp 0 5f
-
 * Time-step control. In case A at -40 C the start-up circuit and the OTA
 * can lock into an oscillation near 30 MHz. Gear with steps of 5 ns or more
 * damps it away and shows a settled loop that the circuit does not reach;

@@ -42,14 +42,6 @@ Rreset reset_src reset 1k
 Cpin osc_out 0 10f
 Cfree reset_free 0 10f
 
-* wire load estimates of hibtherm_analog
-Cw_vsense vsense 0 5f
-Cw_tap tap 0 5f
-Cw_pg pg 0 10f
-Cw_top top 0 5f
-Cw_iosc iosc 0 5f
-Cw_icmp icmp 0 5f
-
 * Give every node 1 TOhm to ground, as the loop bench does, so that the operating point
 * solves at ss and -40 C. It adds 0.06 pA to vsense.
 .options rshunt=1e12

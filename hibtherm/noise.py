@@ -50,13 +50,6 @@ Hprobe probe 0 Vprobe {transresistance}
 Vref vref 0 {reference}
 Xcomparator vdda 0 vref vref trip icmp comparator
 
-* wire load estimates of hibtherm_analog
-Cw_vsense vsense 0 5f
-Cw_tap tap 0 5f
-Cw_pg pg 0 10f
-Cw_top top 0 5f
-Cw_icmp icmp 0 5f
-
 .options rshunt=1e12
 .end
 """
