@@ -8,11 +8,9 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import LAYERS, LABEL_TYPE, METALS, ROOT, Block  # noqa: E402
 
-GAP = 6.0
 SIGNAL = 0.4
 SHIELD = 0.6
 POWER = 2.0
-PITCH = 1.2
 
 # Power trunks on the left edge, Metal4
 VSSA_X = 1.5
@@ -87,10 +85,6 @@ class Top(Block):
     def run(self, layer, x1, y1, x2, y2, width=SIGNAL):
         self.wire(layer, x1, y1, x2, y2, width)
 
-    def drop(self, x, y, lower, upper):
-        if lower != upper:
-            self.via(x, y, lower, upper)
-
     def route(self, start, points, end=None, width=SIGNAL):
         """Run from start through points (x, y, layer of the run that arrives there), then drop to end.
 
@@ -109,8 +103,7 @@ class Top(Block):
             self.stack(end[0], end[1], path[-1][2], end[2])
 
     def stack(self, x, y, lower, upper):
-        order = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-        low, high = sorted((lower, upper), key=order.index)
+        low, high = sorted((lower, upper), key=METALS.index)
         if low != high:
             self.via(x, y, low, high)
 
@@ -135,7 +128,7 @@ def main():
 
     # draw the power trunks on both sides, joined below and above the rows
     vssa_r, vdda_r = width - 1.5, width - 4.5
-    for x, net in ((VSSA_X, "vssa"), (VDDA_X, "vdda"), (vssa_r, "vssa"), (vdda_r, "vdda")):
+    for x in (VSSA_X, VDDA_X, vssa_r, vdda_r):
         top.run("Metal4", x, 1.0, x, height - 1.0, POWER)
     for y, (left, right) in ((2.0, (VSSA_X, vssa_r)), (5.0, (VDDA_X, vdda_r)),
                              (height - 5.0, (VDDA_X, vdda_r)), (height - 2.0, (VSSA_X, vssa_r))):
@@ -183,7 +176,7 @@ def main():
     inn, inp = ota.port("inn"), ota.port("inp")
     vsense = ptat.port("vsense", "Metal4")
     top.route(vsense, [(vsense[0], vsense_y, "Metal4"), (vsense_x, vsense_y, "Metal3"),
-                                              (vsense_x, inn[1], "Metal4"), (inn[0], inn[1], "Metal3")], inn)
+                       (vsense_x, inn[1], "Metal4"), (inn[0], inn[1], "Metal3")], inn)
     top.route(ladder_tap, [(ladder_tap[0], tap_y, "Metal2"), (tap_x, tap_y, "Metal3"),
                            (tap_x, inp[1], "Metal4"), (inp[0], inp[1], "Metal3")], inp)
 
@@ -195,14 +188,6 @@ def main():
         top.via(x, tracks["vssa"], "Metal3", "Metal4", pad=1.0)
     for x in (VDDA_X, vdda_r):
         top.via(x, tracks["vdda"], "Metal3", "Metal4", pad=1.0)
-
-    def down_to(port, net):
-        """Take a bottom-row port up along Metal4 to its track."""
-        top.route(port, [(port[0], tracks[net], "Metal4")])
-        top.via(port[0], tracks[net], "Metal3", "Metal4")
-
-    def across(net, x1, x2):
-        top.run("Metal3", x1, tracks[net], x2, tracks[net])
 
     # join the mirror's gate
     out = ota.port("out", "Metal4")
@@ -263,9 +248,9 @@ def main():
     top.via(icmp_x, tracks["icmp"], "Metal3", "Metal4")
 
     # take vref in from the bottom edge
-    inn = comparator.port("inn")
+    comparator_inn = comparator.port("inn")
     vref_x = comparator.left - 5.0
-    top.route(inn, [(vref_x, inn[1], "Metal2"), (vref_x, 0.0, "Metal4")])
+    top.route(comparator_inn, [(vref_x, comparator_inn[1], "Metal2"), (vref_x, SIGNAL / 2, "Metal4")])
     top.label("Metal4", "vref", vref_x, 0.5)
 
     # join the comparator to the buffer
@@ -281,7 +266,7 @@ def main():
     top.route(outb, [(rst_x, outb[1], "Metal2"), (rst_x, rst[1], "Metal3"), (rst[0], rst[1], "Metal2")], rst)
     osc_out = buffer.port("out")
     osc_out_x = buffer.right + 1.2
-    top.route(osc_out, [(osc_out_x, osc_out[1], "Metal2"), (osc_out_x, 0.0, "Metal4")])
+    top.route(osc_out, [(osc_out_x, osc_out[1], "Metal2"), (osc_out_x, SIGNAL / 2, "Metal4")])
     top.label("Metal4", "osc_out", osc_out_x, 0.5)
 
     # join the start-up to pg and the ladder's top
@@ -302,7 +287,7 @@ def main():
     en_x = 7.0
     top.route(ota_en, [(ota_en[0], en_y, "Metal4"), (en_x, en_y, "Metal3"), (en_x, startup_en[1], "Metal4"),
                        (startup_en[0], startup_en[1], "Metal3")], startup_en)
-    top.run("Metal3", 0.0, en_y, en_x, en_y)
+    top.run("Metal3", SIGNAL / 2, en_y, en_x, en_y)
     top.label("Metal3", "en", 0.3, en_y)
 
     # join the bottom row's supplies
@@ -313,7 +298,7 @@ def main():
     # take the slope code pins out to the left edge
     for bit in range(6):
         x, y, metal = ladder.port(f"s{bit}")
-        top.run("Metal3", 0.0, y, x, y)
+        top.run("Metal3", SIGNAL / 2, y, x, y)
         top.label("Metal3", f"s{bit}", 0.3, y)
 
     # label the supplies on their trunks
@@ -321,7 +306,10 @@ def main():
     top.label("Metal4", "VDDA", VDDA_X, height / 2)
 
     for leaf in (ladder, ptat, ota, startup, mirror, comparator, buffer, osc):
-        print(f"{leaf.name} at {leaf.left:.2f} {leaf.bottom:.2f}, {leaf.right - leaf.left:.2f} x {leaf.top - leaf.bottom:.2f} um")
+        print(f"{leaf.name} at ({leaf.left:.2f}, {leaf.bottom:.2f}), {leaf.right - leaf.left:.2f} x {leaf.top - leaf.bottom:.2f} um")
+    pins = [("en", 0.0, en_y), ("vref", vref_x, 0.0), ("osc_out", osc_out_x, 0.0)]
+    pins += [(f"s{bit}", 0.0, ladder.port(f"s{bit}")[1]) for bit in range(6)]
+    print("pins: " + ", ".join(f"{name} ({x:.2f}, {y:.2f})" for name, x, y in pins))
     top.write()
 
 

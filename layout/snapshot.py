@@ -13,6 +13,9 @@ CELLS = sorted(path.stem for path in Path(__file__).resolve().parent.glob("*.py"
 PIXELS_PER_UM = 8
 SMALL_PIXELS_PER_UM = 24
 SMALL_UM = 60.0
+TOP_PIXELS_PER_UM = 5
+TOP_SCALE_BAR_UM = 50.0
+BLOCK_NAME_UM = 5.0
 CLOSE_PIXELS_PER_UM = 40
 MARGIN_UM = 2.0
 SCALE_BAR_UM = 10.0
@@ -72,19 +75,23 @@ def snapshot(name, gds, view_box, scale, bar_um, suffix=""):
     ruler.style = pya.Annotation.StyleRuler
     ruler.fmt = f"{bar_um:g} um"
     view.insert_annotation(ruler)
-    # name each placed block at its centre
-    names = cellview.layout().layer(235, LABEL_DATATYPE)
+    # name each placed block at its centre, in letters drawn as shapes
+    names = cellview.layout().layer(235, 0)
+    letters = pya.TextGenerator.default_generator()
     for instance in cellview.cell.each_inst():
-        if instance.cell.name.startswith(("sg13", "nmos", "pmos", "cmim", "rppd", "ptap", "ntap")) or instance.cell.is_pcell_variant():
-            continue
-        centre = instance.dbbox().center()
-        cellview.cell.shapes(names).insert(pya.DText(instance.cell.name, centre.x, centre.y))
+        if instance.cell.name in CELLS:
+            text = letters.text(instance.cell.name, cellview.layout().dbu, BLOCK_NAME_UM)
+            shift = instance.bbox().center() - text.bbox().center()
+            cellview.cell.shapes(names).insert(text.moved(shift))
     view.add_missing_layers()
 
     # show the drawing layers and labels only
     for layer in view.each_layer():
         source = (layer.source_layer, layer.source_datatype)
-        layer.visible = source in SHOWN or layer.source_datatype == LABEL_DATATYPE
+        layer.visible = source in SHOWN or layer.source_datatype == LABEL_DATATYPE or source == (235, 0)
+        if source == (235, 0):
+            layer.fill_color = layer.frame_color = 0x000000
+            layer.dither_pattern = 0
 
     box = pya.DBox(view_box.left, bar_y - 12.0 / scale, view_box.right, view_box.top)
     width, height = int(box.width() * scale), int(box.height() * scale)
@@ -103,7 +110,10 @@ for name in CELLS:
     layout.read(str(gds))
     whole = layout.top_cell().dbbox().enlarged(MARGIN_UM, MARGIN_UM)
     scale = SMALL_PIXELS_PER_UM if whole.width() < SMALL_UM else PIXELS_PER_UM
-    snapshot(name, gds, whole, scale, SCALE_BAR_UM)
+    bar = SCALE_BAR_UM
+    if any(instance.cell.name in CELLS for instance in layout.top_cell().each_inst()):
+        scale, bar = TOP_PIXELS_PER_UM, TOP_SCALE_BAR_UM
+    snapshot(name, gds, whole, scale, bar)
     if name in CLOSE_VIEWS:
         tag, left, right = CLOSE_VIEWS[name]
         close = pya.DBox(left, whole.bottom, right, whole.top)
