@@ -201,8 +201,8 @@ The plan was reviewed before design work by working concrete cases through it (h
    * - NR-9
      - Drawing the oscillator could slow conversions by half and push CI past 30 min.
      - serious
-     - Not part of this work. The README records each CI run's wall time and CPU.
-     - README, Run time.
+     - One conversion at tt, 27 C and code 32 was timed with the oscillator leaves and the start-up extracted before their layout keys went into the models configuration: 31.1 s of transient CPU against 32.0 s with them on the schematic, run side by side, because their reduced netlists add 131 capacitors and 40 devices to the core's 521 capacitors and 328 devices. No transient per sample was cut and no parasitic merged. The oscillator's coupling is kept as extracted, since its nets switch every period.
+     - The scratch timing in doc/design_notes.md ("Analog top"), and README, Run time, which records CI's wall time and CPU for each bench.
    * - NR-10
      - A first conversion in a duty-cycled mode cannot be judged on a full window, and a floored fast-window offset biases the reading.
      - moderate
@@ -216,7 +216,7 @@ The plan was reviewed before design work by working concrete cases through it (h
    * - NR-12
      - Metal over odd ladder columns only, base segments of another width, single-finger OTA loads without dummies, the Miller capacitor's bottom plate on the first-stage node, a netlist reduction that grounds coupling by default and drops devices uncounted, and unreadable layout pictures.
      - moderate
-     - Metal2 runs over every unit column and both dummies. The base is 89 unit segments and a parallel pair. The OTA's loads are ABBA with dummies and the Miller capacitor's bottom plate is on out. The reduction grounds coupling only with --grounded and fails when the shorted devices it drops differ from the dummies that the layout script drew. The pictures share one scale and carry a scale bar and a legend, with close views of the mirror's centre and the ladder's end.
+     - Metal2 runs over every unit column and both dummies. The base is 89 unit segments and a parallel pair. The OTA's loads are ABBA with dummies and the Miller capacitor's bottom plate is on out. The reduction grounds coupling only with --grounded and fails when the shorted devices it drops differ from the dummies that the layout script drew. The pictures carry a scale bar and a legend at 8 px/um, small cells at 24 px/um and the analog top at 5 px/um with its block names, with close views of the mirror's centre and the ladder's end.
      - ``signoff run`` of each drawn block (DRC, LVS, own row), ``tests/test_reduce_netlist.py`` and ``make pictures``.
    * - NR-13
      - Each oscillator reset kicks pg and leaves ripple on the ladder current, and the loop bench's operating point at tt, -40 C needed the transient fallback.

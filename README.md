@@ -23,7 +23,7 @@ The codes come from `hibtherm/typical_trim.json`, which names the trim bench run
 
 ## Status
 
-The whole sensor is built in transistors, and its core (ptat_element, vi_ota, trim_ladder and pmos_mirror) is drawn from the kit's device cells and simulated from its extracted netlists. The counter has a self-checking Icarus bench around the count model and goes through the kit's OpenROAD flow. Every figure that is not met is listed with its reason in `signoff/pending`, which CI prints. `doc/datasheet.md` is the integrator's guide and holds every result, `doc/model.md` describes the count model, `doc/design_notes.md` keeps each failure found so far with its cause and fix, `doc/design_review.rst` the review findings with the bench or test that covers each, and `doc/crossings.md` the run at the corner crossings.
+The whole sensor is built in transistors, and every analog leaf is drawn from the kit's device cells and simulated from its extracted netlist. The analog top, hibtherm_analog, joins the eight leaves with straight wires (doc/layout_hibtherm_analog.png, 224.1 x 214.5 um). The counter has a self-checking Icarus bench around the count model and goes through the kit's OpenROAD flow. Every figure that is not met is listed with its reason in `signoff/pending`, which CI prints. `doc/datasheet.md` is the integrator's guide and holds every result, `doc/model.md` describes the count model, `doc/design_notes.md` keeps each failure found so far with its cause and fix, `doc/design_review.rst` the review findings with the bench or test that covers each, and `doc/crossings.md` the run at the corner crossings.
 
 `signoff` is the sign-off tool that the project needs. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -33,10 +33,14 @@ The whole sensor is built in transistors, and its core (ptat_element, vi_ota, tr
 | vi_ota | yes, `layout/vi_ota.py`, 12/2 um input pair, ABBA loads with dummies | 0 | match | dc_gain (own configuration) at every corner |
 | trim_ladder | yes, `layout/trim_ladder.py`, base of unit segments | 0 | match | tap_ratio (own configuration) at every corner |
 | pmos_mirror | yes, `layout/pmos_mirror.py` | 0 | match | copy_error (own configuration) at every corner |
-| vi_startup, comparator, osc_core, level_buffer | no, simulated from the schematic with estimated wire loads | not run | not run | judged by the whole-circuit rows below |
+| vi_startup | yes, `layout/vi_startup.py` | 0 | match | release_time (own configuration) at every corner |
+| comparator | yes, `layout/comparator.py`, common-centroid input pair and matched loads with dummies | 0 | match | trip_delay at 27 C (own configuration) at every corner |
+| osc_core | yes, `layout/osc_core.py`, MIM bottom plate on VSSA | 0 | match | reset_discharge (own configuration) at every corner |
+| level_buffer | yes, `layout/level_buffer.py` | 0 | match | reset_stretch (own configuration) at every corner |
+| hibtherm_analog (top) | yes, `layout/hibtherm_analog.py`, straight wires, vsense and tap between VSSA shields | 0 | match against spice/hibtherm_analog.sp | conversion_typical on the whole extracted macro at tt (own configuration) |
 | hibtherm_counter (SystemVerilog) | through the OpenROAD flow, `flow/run.py` (doc/counter_routed.png) | 0 route violations from the detailed router, the kit's KLayout deck not run | not run | conversion through d_cosim, logic_bench and logic_reset (logic bench), logic_setup, logic_hold and logic_routing (flow bench) |
 
-The drawn blocks' DRC, LVS and rows come from `signoff run signoff/CELL.toml` in CI. The layout views are in doc/layout_*.png, at 8 px/um with close views at 40 px/um.
+The drawn blocks' DRC, LVS and rows come from `signoff run signoff/CELL.toml` in CI. The layout views are in doc/layout_*.png, at 8 px/um, blocks narrower than 60 um at 24 px/um, the top at 5 px/um, and close views at 40 px/um.
 
 ## Results
 

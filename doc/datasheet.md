@@ -31,6 +31,21 @@ The analog top (hibtherm_analog) and the counter together form the macro.
 | done | output | digital | High while count holds a new result. Low from a start edge until the result arrives |
 | error | output | digital | Asserted with done when the conversion was spoilt. count then reads 0 |
 
+## Layout
+
+The analog top is one hard macro of 224.1 x 214.5 um (doc/layout_hibtherm_analog.png), drawn with Metal1 to Metal4, and with Metal5 and TopMetal1 only at its five MIM capacitors. Coordinates are in um from the macro's lower left corner. Each pin is a wire that ends on the macro's edge, labelled on its own metal.
+
+| Pin | Edge | Position | Metal |
+|---|---|---|---|
+| VSSA | left and right, trunks over the whole height | x = 0.5 to 2.5 and 222.1 to 224.1 | Metal4, 2 um |
+| VDDA | left and right, trunks over the whole height | x = 3.5 to 5.5 and 219.1 to 221.1 | Metal4, 2 um |
+| s0, s1, s2, s3, s4, s5 | left | y = 186.09, 182.09, 178.09, 172.89, 168.89, 164.89 | Metal3, 0.4 um |
+| en | left | y = 157.99 | Metal3, 0.4 um |
+| vref | bottom | x = 124.88 | Metal4, 0.4 um |
+| osc_out | bottom | x = 172.18 | Metal4, 0.4 um |
+
+Join VDDA and VSSA on both trunks. Route vref away from osc_out and from clk_ref, because the comparator trips against it. The macro's own wiring keeps vsense and tap between VSSA shields and away from the oscillator's nets. Route over the macro only on Metal5 and above, and keep clear of its MIM capacitors.
+
 ## Operating conditions
 
 | Parameter | Condition |

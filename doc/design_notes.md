@@ -438,3 +438,26 @@ The two routes named under "Dead time above 2 % of the period" were tried with t
 | Tail and sink 2 times (6 and 3 uA) | 1.96 % (model) | -1.24 mV | +0.03 % / -0.13 % | +0.21 % / +0.11 % | 15.79 uA |
 
 A clamp whose gate is on icmp holds x near icmp plus a PMOS threshold, about 0.8 V, which does not follow VDDA. At 1.32 V that is close to XMP3's turn-on, and the oscillator failed there. A clamp referred to y is off near the trip and only adds capacitance to x. More current in the tail and in XMS, with XMP3 kept at 0.6 um, made the comparator faster without an earlier trip, and unlike attempts 1 to 3 it did not make the period follow the supply more. Only twice the current met 2 %, and it needs 15.79 uA against the 15 uA limit. The drawn comparator is kept with its 3 uA tail, and the dead_time row stays in signoff/pending. The dead time could still be cut by a smaller load on out, where the level buffer's input inverter is most of the capacitance, or by current taken from another block.
+
+## Analog top
+
+`layout/hibtherm_analog.py` places the eight drawn leaves in three rows and joins them with straight wires: horizontal runs on Metal3 and vertical runs on Metal4, with a via stack at each corner and at each port. The trim ladder is on top, the PTAT element and the OTA below it, and the start-up, mirror, comparator, level buffer and timing capacitor in the bottom row. vsense and tap run side by side between two Metal3 shields on VSSA above the OTA, and turn down to the OTA's inputs between two Metal4 shields on VSSA. iosc, rst and osc_out stay in the bottom row and the channel above it. A port inside a leaf is reached at the point of its own metal nearest its label from which a via stack clears the leaf's other metal by 0.23 um. The macro is 224.1 x 214.5 um. `signoff run signoff/hibtherm_analog.toml` gives zero DRC errors and an LVS match against spice/hibtherm_analog.sp.
+
+The first join to the OTA's vssa landed on its left Metal1 bar 25 um below the top rail, and LVS then reported a load device of the OTA that reached VSSA only through the substrate. Joined 5 um higher, beside the vssa rail, it matched.
+
+The extracted top carries the wiring between the leaves, which the models configuration does not: spice/hibtherm_analog.sp must hold only the leaves for LVS, so the estimated wire loads that the benches repeated were dropped with it, and each leaf's own wiring comes from its extracted netlist. The table is the top's extraction (`signoff extract signoff/hibtherm_analog.toml hibtherm_analog`) less the port capacitance of each leaf's own extraction.
+
+| Net | Wiring between leaves | Estimate it replaces |
+|---|---|---|
+| vsense | 8.7 fF | 5 fF |
+| tap | 9.6 fF | 5 fF |
+| pg | 18.3 fF | 10 fF |
+| top | 27.8 fF | 5 fF |
+| iosc | 16.7 fF | 5 fF |
+| icmp | 14.4 fF | 5 fF |
+| iota, ielem, en | 8.5, 19.5, 23.2 fF | none |
+| trip, rst, osc_out | 1.0, 0.6, 1.5 fF | 2 fF on trip |
+
+Only iosc reaches the count, as 1.7 % more timing capacitance. It is a constant ratio of metal to MIM capacitance, so the slope and offset trim remove it. The top's own row converts once at tt, 27 C and mid codes on the whole extracted macro: the 32-cycle window reads 62.24 cycles (count 8064), where the sensor bench of the models configuration reads 63.59 (count 8192), 2.1 % fewer (`signoff run signoff/hibtherm_analog.toml` and `signoff sim signoff/hibtherm.toml sensor --corner tt`).
+
+Before the oscillator's layout keys went into the models configuration, one conversion at tt, 27 C and code 32 (13 us, 25 edges) was timed in ngspice from the conversion deck: 31.1 s of transient CPU with the four new leaves extracted, against 32.0 s with them on the schematic, the two run side by side. With their reduced netlists in the final configuration the same conversion took 30.7 s (31.7 s of CPU in all). Their netlists add 131 capacitors and 40 devices to the core's 521 and 328, so no transient per mismatch sample was cut and no parasitic merged.
