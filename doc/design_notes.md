@@ -461,3 +461,5 @@ The extracted top carries the wiring between the leaves, which the models config
 Only iosc reaches the count, as 1.7 % more timing capacitance. It is a constant ratio of metal to MIM capacitance, so the slope and offset trim remove it. The top's own row converts once at tt, 27 C and mid codes on the whole extracted macro: the 32-cycle window reads 62.24 cycles (count 8064), where the sensor bench of the models configuration reads 63.59 (count 8192), 2.1 % fewer (`signoff run signoff/hibtherm_analog.toml` and `signoff sim signoff/hibtherm.toml sensor --corner tt`).
 
 Before the oscillator's layout keys went into the models configuration, one conversion at tt, 27 C and code 32 (13 us, 25 edges) was timed in ngspice from the conversion deck: 31.1 s of transient CPU with the four new leaves extracted, against 32.0 s with them on the schematic, the two run side by side. With their reduced netlists in the final configuration the same conversion took 30.7 s (31.7 s of CPU in all). Their netlists add 131 capacitors and 40 devices to the core's 521 and 328, so no transient per mismatch sample was cut and no parasitic merged.
+
+The three planted faults in the start-up and the timing capacitor patched only the schematics. With those leaves simulated from their layouts, such a patch leaves the simulated netlist as it was and the extraction's LVS refuses it, so each fault now patches the layout script in the same way, and its build remakes the extracted leaves (`make extracted`). For the hold device, the gates of the enable inverter and the hold device are taken to their tracks 0.75 um to the left of their contacts, because straight down they would meet the gate runs of the NMOS below them.
