@@ -33,12 +33,18 @@ DRAWN := ptat_element vi_ota pmos_mirror trim_ladder vi_startup comparator osc_c
 extracted: gds
 	@mkdir -p build/reduced
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
-	for cell in ptat_element vi_ota pmos_mirror vi_startup comparator osc_core level_buffer; do \
+	for cell in ptat_element vi_ota pmos_mirror; do \
 		python3 tools/reduce_netlist.py --dummies build/gds/$$cell.dummies \
 			build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
 	done
-	python3 tools/reduce_netlist.py --grounded --dummies build/gds/trim_ladder.dummies \
-		build/extracted/trim_ladder.spice build/reduced/trim_ladder.spice
+	for cell in comparator osc_core level_buffer; do \
+		python3 tools/reduce_netlist.py --ground-below 1e-16 --dummies build/gds/$$cell.dummies \
+			build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
+	for cell in trim_ladder vi_startup; do \
+		python3 tools/reduce_netlist.py --grounded --dummies build/gds/$$cell.dummies \
+			build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
 
 # Convert at 27 C with the typical part's trim codes and print the reading
 TYPICAL_CODE = python3 -c 'from hibtherm.trim import load_typical; print(load_typical().slope_code)'

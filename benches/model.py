@@ -228,7 +228,7 @@ def oscillator_run(session, run_dir, temp_c, current_a, vladder, velement, vdd, 
     """One oscillator transient, run longer while it holds too few periods."""
     wave = run_dir / "oscillator.txt"
     for attempt in range(LONGER_RUNS + 1):
-        for step in (trim_bench.MAX_STEP, trim_bench.RETRY_STEP):
+        for step in (trim_bench.MAX_STEP,) + trim_bench.RETRY_STEPS:
             session.command(f"alterparam iset={current_a:.6e}\nalterparam vladder={vladder:.6e}\n"
                             f"alterparam velement={velement:.6e}\nreset\noption temp={temp_c}")
             try:
@@ -236,10 +236,10 @@ def oscillator_run(session, run_dir, temp_c, current_a, vladder, velement, vdd, 
                                 f"wrdata {wave} v(osc_out) v(iosc) i(vladder)\ndestroy all")
                 break
             except TransientStall:
-                if step == trim_bench.RETRY_STEP:
+                if step == trim_bench.RETRY_STEPS[-1]:
                     raise
                 session.command("destroy all")
-                print(f"oscillator at {temp_c:g} C stalled, run again at a {trim_bench.RETRY_STEP} step", flush=True)
+                print(f"oscillator at {temp_c:g} C stalled at a {step} step, run again at the next", flush=True)
         times, (output, capacitor, current) = blocks.read_columns(wave, 3)
         try:
             return blocks.oscillator_timing(times, output, capacitor, current, vdd / 2, REFERENCE_V,

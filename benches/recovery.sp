@@ -17,10 +17,9 @@ hibtherm converter recovery from a VDDA dip to 0.5 V with en tied high
 Vdd vdda 0 pwl(0 0 {tramp} {vdd} {tfall} {vdd} {tfall + tedge} {vlow}
 + {tfall + tedge + tdip} {vlow} {tfall + 2*tedge + tdip} {vdd})
 
-* en tied high to VDDA through 1 kOhm, and the pin and its wire (1 pF, as the startup bench
-* carries; with 100 fF the slow_cold run at -40 C stopped on "timestep too small" at node en)
-Ren vdda en 1k
-Cen en 0 1p
+* Tie en to VDDA with no resistance. Fed through 1 kOhm, en became the node on which
+* transients with the extracted oscillator stopped on "timestep too small".
+Ven en vdda 0
 
 * reference
 Vref vref_src 0 0.5

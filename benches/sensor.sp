@@ -13,9 +13,7 @@ hibtherm whole circuit with its counter
 * The run starts from the operating point with en high, because power-up
 * has a bench of its own.
 Vdd vdda 0 {vdd}
-Ven en_src 0 {vdd}
-Ren en_src en 100
-Cen en 0 20f
+Ven en 0 {vdd}
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
 Cref vref 0 10p

@@ -11,9 +11,9 @@ hibtherm converter start-up from the zero-current state, en late and en with VDD
 
 * supply from 0 V, enable and reference
 VDDA vdda 0 pwl(0 0 {tramp} {vdd})
-Ven en_src 0 pwl(0 0 {tramp} {caseb*vdd} {tramp + 10u} {caseb*vdd} {tramp + 10u + tedge} {vdd})
-Ren en_src en 1k
-Cen en 0 1p
+* Drive en with no resistance. Fed through 1 kOhm and 1 pF, en was the node on which runs
+* with the extracted oscillator stopped on "timestep too small".
+Ven en 0 pwl(0 0 {tramp} {caseb*vdd} {tramp + 10u} {caseb*vdd} {tramp + 10u + tedge} {vdd})
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
 Cref vref 0 10p

@@ -38,7 +38,7 @@ SKIP_EDGES = 1
 PERIODS = 20
 MAX_DRIFT = 1e-4
 MAX_STEP = "10n"
-RETRY_STEP = "9n"
+RETRY_STEPS = ("9n", "7n")
 
 # First guess of the period at 27 C and code 32
 NOMINAL_PERIOD_S = 0.48e-6
@@ -60,11 +60,10 @@ DECK = """\
 .param code=32
 
 * supply and enable
+* en is driven with no resistance, because through 100 Ohm it was the node on which
+* conversions with the extracted oscillator stopped on "timestep too small".
 Vdd vdda 0 {{vdd}}
-* enable through a logic driver
-Ven en_drive 0 {{vdd}}
-Ren en_drive en 100
-Cen en 0 20f
+Ven en 0 {{vdd}}
 
 * bench reference through its source impedance
 * The 10 pF keeps the comparator's kick off vref. With 2 pF, one mismatch sample
@@ -151,14 +150,14 @@ class Converter:
         return count_from_edges(counted[0], counted[-1], PERIODS)
 
     def _edges_once_more_on_stall(self, code, temp_c, vdd, stop):
-        """Edges of one transient, run once more at RETRY_STEP if it stalled.
+        """Edges of one transient, run again at each of RETRY_STEPS while it stalls.
 
         A transient can stop on "timestep too small" at a comparator trip, at a
         point that moves with any change to the circuit or the draw. The same
-        conversion at a 9 ns maximum step runs past it, and the period agrees
-        within 0.01 % from 0.5 to 10 ns, so the count is kept. A second stall fails.
+        conversion at another maximum step runs past it, and the period agrees
+        within 0.01 % from 0.5 to 10 ns, so the count is kept. A stall at the last step fails.
         """
-        for step in (MAX_STEP, RETRY_STEP):
+        for step in (MAX_STEP,) + RETRY_STEPS:
             # reset restores the deck's options, so set the temperature after it
             self.session.command(
                 f"alterparam code={code}\nalterparam vdd={vdd}\nreset\noption temp={temp_c} {self.options}"
@@ -166,11 +165,11 @@ class Converter:
             try:
                 return self._edges(stop, vdd, step)
             except TransientStall:
-                if step == RETRY_STEP:
+                if step == RETRY_STEPS[-1]:
                     raise
                 self.session.command("destroy all")
-                print(f"conversion at code {code}, {temp_c:g} C, {vdd:g} V stalled, "
-                      f"run again at a {RETRY_STEP} maximum step", flush=True)
+                print(f"conversion at code {code}, {temp_c:g} C, {vdd:g} V stalled at a {step} maximum step, "
+                      "run again at the next", flush=True)
                 self.retries += 1
 
     def _edges(self, stop, vdd, step):

@@ -2,11 +2,9 @@ hibtherm converter settling from pg at VSSA, slope codes 0 and 63
 
 * supply, enable and reference
 Vdd vdda 0 {vdd}
-Ven en_src 0 {vdd}
-* With 20 fF on en the uic run at slow_cold, -40 C and code 0 stopped at 7.7 us on
-* "timestep too small" at node en.
-Ren en_src en 1k
-Cen en 0 100f
+* Drive en with no resistance. Fed through 1 kOhm, en was the node on which runs stopped on
+* "timestep too small".
+Ven en 0 {vdd}
 Vref vref_src 0 0.5
 Rref vref_src vref 1k
 Cref vref 0 10p

@@ -460,6 +460,12 @@ The extracted top carries the wiring between the leaves, which the models config
 
 Only iosc reaches the count, as 1.7 % more timing capacitance. It is a constant ratio of metal to MIM capacitance, so the slope and offset trim remove it. The top's own row converts once at tt, 27 C and mid codes on the whole extracted macro: the 32-cycle window reads 62.24 cycles (count 8064), where the sensor bench of the models configuration reads 63.59 (count 8192), 2.1 % fewer (`signoff run signoff/hibtherm_analog.toml` and `signoff sim signoff/hibtherm.toml sensor --corner tt`).
 
-Before the oscillator's layout keys went into the models configuration, one conversion at tt, 27 C and code 32 (13 us, 25 edges) was timed in ngspice from the conversion deck: 31.1 s of transient CPU with the four new leaves extracted, against 32.0 s with them on the schematic, the two run side by side. With their reduced netlists in the final configuration the same conversion took 30.7 s (31.7 s of CPU in all). Their netlists add 131 capacitors and 40 devices to the core's 521 and 328, so no transient per mismatch sample was cut and no parasitic merged.
+Before the oscillator's layout keys went into the models configuration, one conversion at tt, 27 C and code 32 (13 us, 25 edges) was timed in ngspice from the conversion deck: 31.1 s of transient CPU with the four new leaves extracted, against 32.0 s with them on the schematic, the two run side by side. With their reduced netlists in the final configuration the same conversion took 30.7 s (31.7 s of CPU in all). Their netlists add 131 capacitors and 40 devices to the core's 521 and 328, so no transient per mismatch sample was cut and no parasitic was merged for CPU. Small couplings were grounded later for another reason ("Stalls with the extracted oscillator").
 
 The three planted faults in the start-up and the timing capacitor patched only the schematics. With those leaves simulated from their layouts, such a patch leaves the simulated netlist as it was and the extraction's LVS refuses it, so each fault now patches the layout script in the same way, and its build remakes the extracted leaves (`make extracted`). For the hold device, the gates of the enable inverter and the hold device are taken to their tracks 0.75 um to the left of their contacts, because straight down they would meet the gate runs of the NMOS below them.
+
+## Stalls with the extracted oscillator
+
+The first CI run with all eight leaves extracted (revision cadec3d) lost three runs to "timestep too small": the startup bench at tt and -40 C (at 5.0 us), mismatch sample 7 of trim_mc (at a -10 C conversion, at both the 10 and the 9 ns step), and the recovery bench at slow_cold and 110 C under the planted hold-polarity fault. Each named node en, which the benches fed through 100 Ohm or 1 kOhm. In a scratch run of the failing startup case the stop came as the comparator's output rose through the level buffer's threshold, and it moved to node vref when en was driven directly, so the named node is not the cause. Almost any change to the netlist moved the stop off that point: grounding the coupling of the comparator or of the level buffer, or of both, putting back the old 5 fF wire estimates, driving en directly, or taking the start-up from its schematic. itl4=50, maxord=2 and rshunt did not.
+
+One failing point does not show a cause, so three changes were made that each remove a known trouble spot without weakening a bench. en is driven with no resistance in every transient bench, so that it is no longer a node of the solution. The start-up's coupling capacitors are grounded as the ladder's are (all its nets hold still after the release), which also cleared the mismatch sample. In the comparator, osc_core and level_buffer, coupling capacitors below 0.1 fF are grounded (`reduce_netlist.py --ground-below 1e-16`): 25 capacitors, 0.75 fF in all, while the 32 larger ones (11.4 fF) stay between their nets. The trim and model benches now also try a 7 ns step after the 9 ns one. With these, the startup bench ran through at all three corners, and the recovery bench at slow_cold (`signoff sim signoff/hibtherm.toml startup` and `recovery`). The model bench then read a dead time of 2.26 % at tt, 0.01 % less than with every coupling kept.
