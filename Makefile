@@ -26,7 +26,7 @@ gds:
 # Renew the layout pictures in doc/
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 pictures: gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/snapshot.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) flock /tmp/hibtherm-klayout.lock klayout -zz -r layout/snapshot.py
 
 # Extract the drawn leaves and reduce them for simulation
 DRAWN := ptat_element vi_ota pmos_mirror trim_ladder vi_startup comparator osc_core level_buffer
@@ -37,11 +37,7 @@ extracted: gds
 		python3 tools/reduce_netlist.py --dummies build/gds/$$cell.dummies \
 			build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
 	done
-	for cell in comparator osc_core level_buffer; do \
-		python3 tools/reduce_netlist.py --ground-below 1e-16 --dummies build/gds/$$cell.dummies \
-			build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
-	done
-	for cell in trim_ladder vi_startup; do \
+	for cell in trim_ladder vi_startup comparator osc_core level_buffer; do \
 		python3 tools/reduce_netlist.py --grounded --dummies build/gds/$$cell.dummies \
 			build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
 	done

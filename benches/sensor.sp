@@ -13,7 +13,9 @@ hibtherm whole circuit with its counter
 * The run starts from the operating point with en high, because power-up
 * has a bench of its own.
 Vdd vdda 0 {vdd}
-Ven en 0 {vdd}
+Ven en_src 0 {vdd}
+Ren en_src en 100
+Cen en 0 20f
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
 Cref vref 0 10p
@@ -40,10 +42,9 @@ Cosc osc_out 0 10f
 * point alone would hold the oscillator at its balanced DC point.
 .ic v(xsensor.iosc)=0
 
-* Give every node 1 TOhm to ground, as the conversion deck does. Without it the operating
-* point at ss with bcs passives and -40 C failed every stepping method and the transient
-* fallback. It adds 0.5 pA to the 1 uA that charges the capacitor.
-.options rshunt=1e12
+* Carry no rshunt, as the conversion deck does not. With 1 TOhm on every node and the oscillator
+* extracted, conversions at slow_cold stopped on "timestep too small", and without it the
+* operating point there is reached by ngspice's transient fallback.
 
 * reference clock, reset and start
 Vclk clk_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fref - tedge} {1/fref})

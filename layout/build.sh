@@ -13,7 +13,9 @@ fi
 export KLAYOUT_PATH
 mkdir -p build/gds
 
-# Run each block's script, one at a time because of the kit's PCells, and the top last
+# Run each block's script, and the top last
+# The kit's PCell library writes fixed files under /tmp when KLayout starts, so every run,
+# in this checkout or in a copy, takes the same lock.
 for script in $(ls layout/*.py | grep -v hibtherm_analog) layout/hibtherm_analog.py; do
     case $script in
         layout/kit.py | layout/snapshot.py) continue ;;
@@ -21,7 +23,7 @@ for script in $(ls layout/*.py | grep -v hibtherm_analog) layout/hibtherm_analog
     gds="build/gds/$(basename "$script" .py).gds"
     rm -f "$gds"
     echo "drawing $script"
-    klayout -zz -r "$script"
+    flock /tmp/hibtherm-klayout.lock klayout -zz -r "$script"
     if [ ! -s "$gds" ]; then
         echo "$script wrote no $gds" >&2
         exit 1

@@ -51,25 +51,6 @@ def test_coupling_kept_without_grounding():
     assert [line for line in lines if line.startswith("C")] == ["C0 a s0 1e-15", "C1 a vssa 2f", "C2 b a 0.5e-15"]
 
 
-def test_small_coupling_grounded():
-    lines, _ = reduce_netlist(CELL.splitlines(), ground_below=0.8e-15)
-
-    # b to a, 0.5 fF, goes to ground on both nets, and a to s0, 1 fF, stays
-    assert capacitors(lines) == {"a": pytest.approx(0.5e-15), "b": pytest.approx(0.5e-15)}
-    assert [line for line in lines if line.startswith("C") and not line.startswith("Cg")] == ["C0 a s0 1e-15",
-                                                                                              "C1 a vssa 2f"]
-
-
-def test_small_coupling_limit_is_strict():
-    lines, _ = reduce_netlist(CELL.splitlines(), ground_below=0.5e-15)
-    assert capacitors(lines) == {}
-
-
-def test_small_coupling_needs_values():
-    with pytest.raises(NetlistError):
-        reduce_netlist(CELL.replace("C2 b a 0.5e-15", "C2 b a half").splitlines(), ground_below=0.8e-15)
-
-
 def test_fingers_merged_with_flipped_areas():
     lines, _ = reduce_netlist(CELL.splitlines())
     merged = [line for line in lines if line.startswith("X0")]

@@ -76,11 +76,8 @@ def merge_fingers(devices):
     return lines
 
 
-def reduce_netlist(lines, grounded=False, ground_below=0.0):
-    """Drop shorted dummies and, where asked, replace capacitors by one to GROUND per net.
-
-    grounded replaces every capacitor, and ground_below only the coupling capacitors
-    smaller than it, in farads.
+def reduce_netlist(lines, grounded=False):
+    """Drop shorted dummies and, where asked, replace every capacitor by one to GROUND per net.
 
     Returns the lines and the number of devices dropped.
 
@@ -123,15 +120,14 @@ def reduce_netlist(lines, grounded=False, ground_below=0.0):
         if inside and len(fields) >= 6 and fields[0][0] in "Xx" and fields[5] in MOS_MODELS:
             transistors.append((number, fields))
             continue
-        if inside and fields and fields[0][0] in "Cc" and (grounded or ground_below > 0):
+        if inside and fields and fields[0][0] in "Cc" and grounded:
             if len(fields) < 4:
                 raise NetlistError(f"line {number}: capacitor {line.strip()!r} has no value")
             first, second, value = fields[1], fields[2], parse_value(fields[3], number)
-            if grounded or (GROUND not in (first, second) and value < ground_below):
-                for net, other in ((first, second), (second, first)):
-                    if net != GROUND and net != other:
-                        totals[net] += value
-                continue
+            for net, other in ((first, second), (second, first)):
+                if net != GROUND and net != other:
+                    totals[net] += value
+            continue
         output.append(line)
     if not found:
         raise NetlistError("no .subckt in the netlist")
@@ -155,15 +151,13 @@ def main(argv=None):
     parser.add_argument("source", help="extracted netlist")
     parser.add_argument("target", help="netlist to write")
     parser.add_argument("--grounded", action="store_true", help="replace coupling capacitors by grounded ones")
-    parser.add_argument("--ground-below", type=float, default=0.0, metavar="FARADS",
-                        help="replace coupling capacitors smaller than this by grounded ones")
     parser.add_argument("--dummies", required=True,
                         help="the number of dummies drawn, or a file that holds it (the layout writes CELL.dummies)")
     arguments = parser.parse_args(argv)
     try:
         expected = dummy_count(arguments.dummies)
         lines = Path(arguments.source).read_text().splitlines()
-        result, dropped = reduce_netlist(lines, grounded=arguments.grounded, ground_below=arguments.ground_below)
+        result, dropped = reduce_netlist(lines, grounded=arguments.grounded)
         if dropped != expected:
             raise NetlistError(f"{dropped} shorted devices found in {arguments.source}, {expected} dummies drawn")
     except (OSError, NetlistError) as error:

@@ -460,7 +460,7 @@ The extracted top carries the wiring between the leaves, which the models config
 
 Only iosc reaches the count, as 1.7 % more timing capacitance. It is a constant ratio of metal to MIM capacitance, so the slope and offset trim remove it. The top's own row converts once at tt, 27 C and mid codes on the whole extracted macro: the 32-cycle window reads 62.24 cycles (count 8064), where the sensor bench of the models configuration reads 63.59 (count 8192), 2.1 % fewer (`signoff run signoff/hibtherm_analog.toml` and `signoff sim signoff/hibtherm.toml sensor --corner tt`).
 
-Before the oscillator's layout keys went into the models configuration, one conversion at tt, 27 C and code 32 (13 us, 25 edges) was timed in ngspice from the conversion deck: 31.1 s of transient CPU with the four new leaves extracted, against 32.0 s with them on the schematic, the two run side by side. With their reduced netlists in the final configuration the same conversion took 30.7 s (31.7 s of CPU in all). Their netlists add 131 capacitors and 40 devices to the core's 521 and 328, so no transient per mismatch sample was cut and no parasitic was merged for CPU. Small couplings were grounded later for another reason ("Stalls with the extracted oscillator").
+Before the oscillator's layout keys went into the models configuration, one conversion at tt, 27 C and code 32 (13 us, 25 edges) was timed in ngspice from the conversion deck: 31.1 s of transient CPU with the four new leaves extracted, against 32.0 s with them on the schematic, the two run side by side. With their reduced netlists in the final configuration the same conversion took 30.7 s (31.7 s of CPU in all). Their netlists add 131 capacitors and 40 devices to the core's 521 and 328, so no transient per mismatch sample was cut and no parasitic was merged for CPU. Their coupling was grounded later for another reason ("Stalls with the extracted oscillator").
 
 The three planted faults in the start-up and the timing capacitor patched only the schematics. With those leaves simulated from their layouts, such a patch leaves the simulated netlist as it was and the extraction's LVS refuses it, so each fault now patches the layout script in the same way, and its build remakes the extracted leaves (`make extracted`). For the hold device, the gates of the enable inverter and the hold device are taken to their tracks 0.75 um to the left of their contacts, because straight down they would meet the gate runs of the NMOS below them.
 
@@ -468,4 +468,8 @@ The three planted faults in the start-up and the timing capacitor patched only t
 
 The first CI run with all eight leaves extracted (revision cadec3d) lost three runs to "timestep too small": the startup bench at tt and -40 C (at 5.0 us), mismatch sample 7 of trim_mc (at a -10 C conversion, at both the 10 and the 9 ns step), and the recovery bench at slow_cold and 110 C under the planted hold-polarity fault. Each named node en, which the benches fed through 100 Ohm or 1 kOhm. In a scratch run of the failing startup case the stop came as the comparator's output rose through the level buffer's threshold, and it moved to node vref when en was driven directly, so the named node is not the cause. Almost any change to the netlist moved the stop off that point: grounding the coupling of the comparator or of the level buffer, or of both, putting back the old 5 fF wire estimates, driving en directly, or taking the start-up from its schematic. itl4=50, maxord=2 and rshunt did not.
 
-One failing point does not show a cause, so three changes were made that each remove a known trouble spot without weakening a bench. en is driven with no resistance in every transient bench, so that it is no longer a node of the solution. The start-up's coupling capacitors are grounded as the ladder's are (all its nets hold still after the release), which also cleared the mismatch sample. In the comparator, osc_core and level_buffer, coupling capacitors below 0.1 fF are grounded (`reduce_netlist.py --ground-below 1e-16`): 25 capacitors, 0.75 fF in all, while the 32 larger ones (11.4 fF) stay between their nets. The trim and model benches now also try a 7 ns step after the 9 ns one. With these, the startup bench ran through at all three corners, and the recovery bench at slow_cold (`signoff sim signoff/hibtherm.toml startup` and `recovery`). The model bench then read a dead time of 2.26 % at tt, 0.01 % less than with every coupling kept.
+One failing point does not show a cause. Three changes were tried first, each removing a known trouble spot: en driven with no resistance in every transient bench, so that it is no longer a node of the solution, the start-up's coupling capacitors grounded as the ladder's are (all its nets hold still after the release), and in the oscillator's leaves only the coupling capacitors below 0.1 fF grounded. The trim and model benches also try a 7 ns step after the 9 ns one. The next CI run (revision 97fd4e0) still lost two runs, the sensor bench at slow_cold (at 35.3 us) and the recovery bench at tt and -40 C (at 28.0 us, node vref), both while the oscillator ran.
+
+The models configuration therefore grounds every coupling capacitor of the comparator, osc_core and level_buffer as well (`reduce_netlist.py --grounded`), which brings the oscillator back to the grounded wiring under which the schematic oscillator ran through the three CI runs before this work. The switching nets then carry their whole wiring capacitance to ground, but the Miller effect between them is lost. That makes the oscillator a little faster: the model bench reads a dead time of 2.12 % at tt, against 2.26 % with every coupling kept between its nets. The coupling is judged in full by the analog top's own row, which converts on the whole flat extraction of the macro with no capacitor grounded. en stays driven directly and the start-up's coupling grounded.
+
+In the same CI run two planted faults were not caught because their builds failed: `make extracted` in two copies of the project ran KLayout at the same time, and the kit's PCell library, which writes fixed files under /tmp as KLayout starts, failed in one of them ("the kit has no PCell"). layout/build.sh and `make pictures` now take a lock file under /tmp around every KLayout run.
