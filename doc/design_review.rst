@@ -202,7 +202,7 @@ The plan was reviewed before design work by working concrete cases through it (h
      - Drawing the oscillator could slow conversions by half and push CI past 30 min.
      - serious
      - One conversion at tt, 27 C and code 32 was timed with the oscillator leaves and the start-up extracted before their layout keys went into the models configuration: 31.1 s of transient CPU against 32.0 s with them on the schematic, run side by side, because their reduced netlists add 131 capacitors and 40 devices to the core's 521 capacitors and 328 devices. No transient per sample was cut. The coupling of the oscillator's leaves and of the start-up is grounded in the models configuration, not for CPU but because transients with it kept between nets stalled at oscillator trips in two CI runs. The dead time reads 2.12 % that way against 2.26 % with the coupling kept, and the analog top's own row converts on the whole extraction with every coupling kept (doc/design_notes.md).
-     - The scratch timing in doc/design_notes.md ("Analog top"), and README, Run time, which records CI's wall time and CPU for each bench.
+     - The scratch timing in doc/design_notes.md ("Analog top"), and README, Run time, which records CI's wall time and CPU for each bench. The CI run of revision 28609f1 took 58 min and 251 CPU-min, so the 30 min bound is not yet met (doc/design_notes.md, "CI time with the drawn macro").
    * - NR-10
      - A first conversion in a duty-cycled mode cannot be judged on a full window, and a floored fast-window offset biases the reading.
      - moderate

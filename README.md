@@ -44,61 +44,62 @@ The drawn blocks' DRC, LVS and rows come from `signoff run signoff/CELL.toml` in
 
 ## Results
 
-The table below is `python3 tools/results_table.py build/signoff/hibtherm/spec/values.csv` on the sign-off of `.ci/run` of revision a4417e5 in a fresh clone with an empty HOME, the same run that the datasheet's results come from. Each cell is the worst figure at that corner over its temperatures and codes, or the range over the mismatch samples. Rows marked by the sign-off "on the schematic" are judged with the extracted core and the four undrawn blocks on their schematics. dead_time, count_noise, noise_residual and direct_operating_point are open, with their reasons in `signoff/pending`.
+The table below is `python3 tools/results_table.py build/signoff/hibtherm/spec/values.csv` on the sign-off of `.ci/run` of revision 28609f1 in a fresh clone with an empty HOME. Each cell is the worst figure at that corner over its temperatures and codes, or the range over the mismatch samples. All eight analog leaves are simulated from their extracted layouts, the coupling of the ladder, the start-up and the oscillator's leaves grounded (doc/design_notes.md, "Stalls with the extracted oscillator"). dead_time, count_noise, noise_residual and direct_operating_point are open, with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| residual | at most 2.5 C | 0.5054 | 1.35 | 1.313 |
-| residual_mismatch | at most 3 C | 0.1983 to 1.158 | not judged | not judged |
-| supply_shift | at most 2 C | 0 | 0.8684 | 0.8684 |
-| supply_current | at most 15 uA | 12.77 | not judged | not judged |
-| resolution | at most 0.1 C | 0.04114 | 0.04067 | 0.0424 |
-| phase_margin | at least 55 deg | 109.7 | 114.2 | 105.4 |
-| startup | at most 20 us | 0.04729 | 0.1228 | 1.338 |
+| residual | at most 2.5 C | 0.5054 | 1.35 | 1.191 |
+| residual_mismatch | at most 3 C | 0.2751 to 1.043 | not judged | not judged |
+| supply_shift | at most 2 C | 0.0395 | 0.9078 | 0.75 |
+| supply_current | at most 15 uA | 12.71 | not judged | not judged |
+| resolution | at most 0.1 C | 0.0411 | 0.04059 | 0.04231 |
+| phase_margin | at least 55 deg | 109.9 | 114.3 | 105.6 |
+| startup | at most 20 us | 0.04759 | 0.1345 | 2.739 |
 | conversion_typical | 6554 to 9830 counts | 8192 | not judged | not judged |
-| conversion | at most 1 counts | 0.3036 | 0.4386 | 0.4973 |
-| model_agreement | at most 1 % | 0.0069 | 0 | 0.0743 |
-| model_mismatch (stretch) | at most 1 C | 1.081 | not judged | not judged |
+| conversion | at most 1 counts | 0.314 | 0.4448 | 0.4744 |
+| model_agreement | at most 1 % | 0.0069 | 0.0004 | 0.0745 |
+| model_mismatch (stretch) | at most 1 C | 1.043 | not judged | not judged |
 | logic_bench | at most 0 failures | 0 | not judged | not judged |
 | logic_reset | at most 0 outputs | 0 | not judged | not judged |
 | logic_setup | at least 0 ns | 197.7 | not judged | not judged |
 | logic_hold | at least 0 ns | 0.0893 | not judged | not judged |
 | logic_routing | at most 0 violations | 0 | not judged | not judged |
-| count_convergence | at most 1 counts | 0.042 | not judged | not judged |
+| count_convergence | at most 1 counts | 0.01 | not judged | not judged |
 | operating_point | at most 1 mV | 0.1189 | not judged | not judged |
 | ladder_current | at most 1 % | 0.1588 | not judged | not judged |
 | mirror_headroom | at least 0 mV | 180.8 | 101.8 | 49.9 |
 | one_state | 1 to 1 changes | 1 | 1 | 1 |
-| direct_operating_point | at most 0 runs | 0 | 3 | 0 |
-| uic_settling | at most 1 % | 0.006324 | 0.1135 | 0.0009956 |
-| follower_margin | at least 55 deg | 88.78 | 88.92 | 88.71 |
-| element_current | at least 100 nA | 152.1 | 143.4 | 147.3 |
-| recovery | at most 20 us | 0.8973 | 0.9217 | 2.02 |
+| direct_operating_point | at most 0 runs | 0 | 4 | 0 |
+| uic_settling | at most 1 % | 0.006704 | 0.1224 | 0.001009 |
+| follower_margin | at least 55 deg | 88.76 | 88.9 | 88.69 |
+| element_current | at least 100 nA | 152.1 | 143.4 | 150.1 |
+| recovery | at most 20 us | 0.8956 | 0.9198 | 1.809 |
 | trim_code | 4 to 59 code | 23 | 9 | 40 |
-| trim_code_mismatch | 4 to 59 code | 20 to 26 | not judged | not judged |
-| trim_prediction | at most 1 counts | 0.34 | 0.52 | 0.22 |
-| dead_time | at most 2 % | 2.432 | not judged | not judged |
-| count_noise | at most 0.1 C | 0.3833 | 0.3973 | 0.367 |
-| noise_residual | at most 2.5 C | 3.475 | 4.585 | 3.63 |
+| trim_code_mismatch | 4 to 59 code | 22 to 27 | not judged | not judged |
+| trim_prediction | at most 1 counts | 0.14 | 0.41 | 0.26 |
+| dead_time | at most 2 % | 2.116 | not judged | not judged |
+| count_noise | at most 0.1 C | 0.3843 | 0.3982 | 0.3681 |
+| noise_residual | at most 2.5 C | 3.473 | 4.58 | 3.59 |
 
-The count noise is an estimate from .noise, not a measured figure. In the same run, on the extracted core, it is 8.8 counts rms (0.38 C) per conversion at tt from 1 mHz, 85 % of it flicker of the mirror's 6/1 um units and 12 % of the OTA. Mirror units of 6/12 um cut the mirror's part about 47 times, but the start-up could not be made to work with them and the new OTA together, so they wait for a start-up that releases on the OTA's own recovery (doc/design_notes.md).
+The count noise is an estimate from .noise, not a measured figure. In the same run it is 8.9 counts rms (0.38 C) per conversion at tt from 1 mHz, 85 % of it flicker of the mirror's 6/1 um units and 12 % of the OTA. Mirror units of 6/12 um cut the mirror's part about 47 times, but the start-up could not be made to work with them and the new OTA together, so they wait for a start-up that releases on the OTA's own recovery (doc/design_notes.md).
 
 ## Run time
 
-`.ci/run` of revision ff5f891 in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm (dead_time, count_noise, noise_residual and direct_operating_point open, all four planted faults caught) and SIGNOFF PASS for the four drawn blocks, with 241 tests passed. It took 27 min 16 s of wall time and 195 CPU-min (user, and 1.1 min of system) on 8 cores, within the 30 min aim and above the aim of about 150 CPU-min. The run folders' first and last file times give each bench's share:
+`.ci/run` of revision 28609f1 in a fresh clone with an empty HOME ended in SIGNOFF OPEN for hibtherm (dead_time, count_noise, noise_residual and direct_operating_point open, all four planted faults caught) and SIGNOFF PASS for the eight drawn leaves and the analog top, with 255 tests passed. It took 58 min 5 s of wall time and 251 CPU-min (user, and 1.9 min of system) on 8 cores, over the 30 min and about 200 CPU-min that CI must keep to. The hibtherm sign-off took 33 min (its spec group 1687 s and its faults 271 s), and the analog top's own conversion 22 min of one thread, against 246 s for the same run with rshunt=1e12 on every node (a scratch run of its deck). The run folders' first and last file times give each bench's share of the hibtherm sign-off:
 
 | Bench | Runs | CPU-min |
 |---|---|---|
-| trim_mc | 20 | 103 |
-| trim | 3 | 41 |
-| startup | 6 | 13 |
-| recovery | 6 | 10 |
+| trim_mc | 20 | 113 |
+| trim | 3 | 44 |
+| startup | 6 | 16 |
+| recovery | 6 | 12 |
+| flow | 4 | 10 |
+| sensor | 3 | 10 |
 | loop | 9 | 7 |
-| sensor | 3 | 6 |
 | model | 3 | 5 |
-| the other seven | 18 | 8 |
+| the other five | 17 | 7 |
 
-A scratch run of one conversion at tt, 27 C and code 32 on the extracted core took 26 s of CPU for its 22 periods and 3 s for its operating point, and spent about three quarters of that time evaluating devices. trim_mc runs ten conversions for each of its 20 samples. On a 2-core machine expect about 100 min.
+One conversion at tt, 27 C and code 32 (13 us, 25 edges) took 30.7 s of transient CPU with all eight leaves extracted and the oscillator's coupling then kept between its nets, against 32.0 s with the oscillator and the start-up on their schematics, run side by side (doc/design_notes.md, "Analog top"). The rise in CI's time comes from the analog top's conversion, the fault builds, and longer startup and recovery runs. trim_mc runs ten conversions for each of its 20 samples. On a 2-core machine expect about two hours.
 
 ## Set-up
 

@@ -54,7 +54,7 @@ Join VDDA and VSSA on both trunks. Route vref away from osc_out and from clk_ref
 | Junction temperature | -40 to 110 C |
 | clk_ref | 1 MHz |
 | vref | 0.5 V from the on-chip reference |
-| Analog supply current | below 15 uA at typical, 1.2 V and 27 C (12.77 uA in .ci/run of revision a4417e5) |
+| Analog supply current | below 15 uA at typical, 1.2 V and 27 C (12.71 uA in .ci/run of revision 28609f1) |
 | Trim insertions | 30 and 90 C at 1.2 V |
 
 The count is proportional to the window, so clk_ref must have the same frequency in your system as on the tester.
@@ -146,44 +146,44 @@ On any of the errors below the command prints `hibtherm.trim: error:` and the ca
 
 ## Results
 
-The rows are the specification's limits (signoff/hibtherm.limits.toml) followed by the project's own rows (signoff/hibtherm.toml), judged by `signoff run signoff/hibtherm.toml` in CI at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 110 C, bcs). Every figure below comes from `.ci/run` of revision a4417e5 in a fresh clone, and the table is `python3 tools/results_table.py` on that run's values.csv. Each cell is the worst figure at that corner over its temperatures and codes, or the range over the 20 mismatch samples. A row limited to tt reads "not judged" at the other corners.
+The rows are the specification's limits (signoff/hibtherm.limits.toml) followed by the project's own rows (signoff/hibtherm.toml), judged by `signoff run signoff/hibtherm.toml` in CI at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 110 C, bcs). Every figure below comes from `.ci/run` of revision 28609f1 in a fresh clone, and the table is `python3 tools/results_table.py` on that run's values.csv. Each cell is the worst figure at that corner over its temperatures and codes, or the range over the 20 mismatch samples. A row limited to tt reads "not judged" at the other corners.
 
-The simulated netlist holds all eight analog leaves from their extracted layouts, joined as in spice/hibtherm_analog.sp. The wiring between the leaves is carried only by the analog top's own configuration (signoff/hibtherm_analog.toml), whose conversion on the whole extracted macro reads 2.1 % fewer oscillator cycles at tt, 27 C and mid codes, almost all of it the 16.7 fF of wire on iosc (doc/design_notes.md, "Analog top"). The slope and offset trim remove such a fixed ratio. The logic rows come from the RTL in Icarus and the routed counter (OpenROAD), and model_agreement and model_mismatch from the model against the extracted core.
+The simulated netlist holds all eight analog leaves from their extracted layouts, joined as in spice/hibtherm_analog.sp, with the coupling of the ladder, the start-up and the oscillator's leaves grounded. The wiring between the leaves is carried only by the analog top's own configuration (signoff/hibtherm_analog.toml), whose conversion on the whole extracted macro reads 2.1 % fewer oscillator cycles at tt, 27 C and mid codes, almost all of it the 16.7 fF of wire on iosc (doc/design_notes.md, "Analog top"). The slope and offset trim remove such a fixed ratio. The logic rows come from the RTL in Icarus and the routed counter (OpenROAD), and model_agreement and model_mismatch from the model against the extracted core.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| residual | at most 2.5 C | 0.5054 | 1.35 | 1.313 |
-| residual_mismatch | at most 3 C | 0.1983 to 1.158 | not judged | not judged |
-| supply_shift | at most 2 C | 0 | 0.8684 | 0.8684 |
-| supply_current | at most 15 uA | 12.77 | not judged | not judged |
-| resolution | at most 0.1 C | 0.04114 | 0.04067 | 0.0424 |
-| phase_margin | at least 55 deg | 109.7 | 114.2 | 105.4 |
-| startup | at most 20 us | 0.04729 | 0.1228 | 1.338 |
+| residual | at most 2.5 C | 0.5054 | 1.35 | 1.191 |
+| residual_mismatch | at most 3 C | 0.2751 to 1.043 | not judged | not judged |
+| supply_shift | at most 2 C | 0.0395 | 0.9078 | 0.75 |
+| supply_current | at most 15 uA | 12.71 | not judged | not judged |
+| resolution | at most 0.1 C | 0.0411 | 0.04059 | 0.04231 |
+| phase_margin | at least 55 deg | 109.9 | 114.3 | 105.6 |
+| startup | at most 20 us | 0.04759 | 0.1345 | 2.739 |
 | conversion_typical | 6554 to 9830 counts | 8192 | not judged | not judged |
-| conversion | at most 1 counts | 0.3036 | 0.4386 | 0.4973 |
-| model_agreement | at most 1 % | 0.0069 | 0 | 0.0743 |
-| model_mismatch (stretch) | at most 1 C | 1.081 | not judged | not judged |
+| conversion | at most 1 counts | 0.314 | 0.4448 | 0.4744 |
+| model_agreement | at most 1 % | 0.0069 | 0.0004 | 0.0745 |
+| model_mismatch (stretch) | at most 1 C | 1.043 | not judged | not judged |
 | logic_bench | at most 0 failures | 0 | not judged | not judged |
 | logic_reset | at most 0 outputs | 0 | not judged | not judged |
 | logic_setup | at least 0 ns | 197.7 | not judged | not judged |
 | logic_hold | at least 0 ns | 0.0893 | not judged | not judged |
 | logic_routing | at most 0 violations | 0 | not judged | not judged |
-| count_convergence | at most 1 counts | 0.042 | not judged | not judged |
+| count_convergence | at most 1 counts | 0.01 | not judged | not judged |
 | operating_point | at most 1 mV | 0.1189 | not judged | not judged |
 | ladder_current | at most 1 % | 0.1588 | not judged | not judged |
 | mirror_headroom | at least 0 mV | 180.8 | 101.8 | 49.9 |
 | one_state | 1 to 1 changes | 1 | 1 | 1 |
-| direct_operating_point | at most 0 runs | 0 | 3 | 0 |
-| uic_settling | at most 1 % | 0.006324 | 0.1135 | 0.0009956 |
-| follower_margin | at least 55 deg | 88.78 | 88.92 | 88.71 |
-| element_current | at least 100 nA | 152.1 | 143.4 | 147.3 |
-| recovery | at most 20 us | 0.8973 | 0.9217 | 2.02 |
+| direct_operating_point | at most 0 runs | 0 | 4 | 0 |
+| uic_settling | at most 1 % | 0.006704 | 0.1224 | 0.001009 |
+| follower_margin | at least 55 deg | 88.76 | 88.9 | 88.69 |
+| element_current | at least 100 nA | 152.1 | 143.4 | 150.1 |
+| recovery | at most 20 us | 0.8956 | 0.9198 | 1.809 |
 | trim_code | 4 to 59 code | 23 | 9 | 40 |
-| trim_code_mismatch | 4 to 59 code | 20 to 26 | not judged | not judged |
-| trim_prediction | at most 1 counts | 0.34 | 0.52 | 0.22 |
-| dead_time | at most 2 % | 2.432 | not judged | not judged |
-| count_noise | at most 0.1 C | 0.3833 | 0.3973 | 0.367 |
-| noise_residual | at most 2.5 C | 3.475 | 4.585 | 3.63 |
+| trim_code_mismatch | 4 to 59 code | 22 to 27 | not judged | not judged |
+| trim_prediction | at most 1 counts | 0.14 | 0.41 | 0.26 |
+| dead_time | at most 2 % | 2.116 | not judged | not judged |
+| count_noise | at most 0.1 C | 0.3843 | 0.3982 | 0.3681 |
+| noise_residual | at most 2.5 C | 3.473 | 4.58 | 3.59 |
 
 dead_time, count_noise, noise_residual and direct_operating_point are not met and stand in signoff/pending with their reasons (see "Open items"). model_mismatch is a stretch row, printed only.
 
@@ -203,7 +203,7 @@ The error of the trimmed reading against the true junction temperature, from the
 
 ![Residual and slope code over the mismatch samples](datasheet_mismatch.png)
 
-Each mismatch sample at tt and 1.2 V is trimmed on its own. In .ci/run of revision a4417e5 the 20 samples read a residual of 0.20 to 1.16 C at slope codes 20 to 26, against the ±3.0 C limit. The model's Monte Carlo of 1000 seeded draws at tt reads a worst residual of 1.08 C at codes 14 to 31, so the stretch row (±1.0 C) is missed by the model. The picture above comes from the CI run of revision f9a37ae, before the OTA's redesign, when the samples read 0.16 to 1.20 C.
+Each mismatch sample at tt and 1.2 V is trimmed on its own. In .ci/run of revision 28609f1 the 20 samples read a residual of 0.28 to 1.04 C at slope codes 22 to 27, against the ±3.0 C limit. The model's Monte Carlo of 1000 seeded draws at tt reads a worst residual of 1.04 C at codes 13 to 31, so the stretch row (±1.0 C) is missed by the model. The picture above comes from the CI run of revision f9a37ae, before the OTA's redesign, when the samples read 0.16 to 1.20 C.
 
 Mismatch that acts linearly in temperature (the OTA offset, mirror and element threshold) is removed by the trim along with the corner's own slope and offset.
 
@@ -213,17 +213,17 @@ The Python model (`hibtherm/model.py`, described in doc/model.md) predicts the c
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Transistor count at 27 C, code 32 | 8153.1 | 6900.2 | 9737.9 |
-| Model count | 8152.6 | 6900.2 | 9730.6 |
-| count_error_pct, model against transistors | 0.007 % | 0.000 % | 0.074 % |
-| residual_model_c, trimmed error of the nominal model | 0.46 C | 0.74 C | 0.51 C |
-| dead_time_pct, dead time as a share of the period at 27 C | 2.43 % | 2.49 % | 2.69 % |
-| Monte Carlo worst trimmed error, codes | 1.08 C, 14 to 31 | 1.62 C, 1 to 15, some draws refused | 0.77 C, 31 to 51 |
-| Count noise estimate from 1 mHz, one conversion | 8.8 counts (0.38 C) | 7.8 counts (0.40 C) | 10.1 counts (0.37 C) |
+| Transistor count at 27 C, code 32 | 8152.0 | 6899.4 | 9738.8 |
+| Model count | 8151.4 | 6899.4 | 9731.5 |
+| count_error_pct, model against transistors | 0.007 % | 0.000 % | 0.075 % |
+| residual_model_c, trimmed error of the nominal model | 0.89 C | 0.62 C | 0.47 C |
+| dead_time_pct, dead time as a share of the period at 27 C | 2.12 % | 2.20 % | 2.31 % |
+| Monte Carlo worst trimmed error, codes | 1.04 C, 13 to 31 | 1.62 C, 1 to 15, some draws refused | 0.77 C, 32 to 51 |
+| Count noise estimate from 1 mHz, one conversion | 8.9 counts (0.38 C) | 7.8 counts (0.40 C) | 10.2 counts (0.37 C) |
 | Share of the mirror and the OTA | 85 %, 12 % | 86 %, 11 % | 84 %, 13 % |
-| Drift estimate from 3 nHz to 1 mHz | 9.3 counts (0.40 C) | 8.2 counts (0.42 C) | 10.6 counts (0.39 C) |
+| Drift estimate from 3 nHz to 1 mHz | 9.3 counts (0.40 C) | 8.2 counts (0.42 C) | 10.7 counts (0.39 C) |
 
-All figures are from the model bench in .ci/run of revision a4417e5. At slow_cold the model's own trim picks codes down to 1 over its mismatch draws and refuses some, so a slow part with an unlucky draw can reach the bottom of the ladder. Mismatch on transistors is run at tt only.
+All figures are from the model bench in .ci/run of revision 28609f1, with all eight analog leaves extracted. At slow_cold the model's own trim picks codes down to 1 over its mismatch draws and refuses some, so a slow part with an unlucky draw can reach the bottom of the ladder. Mismatch on transistors is run at tt only.
 
 ## Noise
 
@@ -237,7 +237,8 @@ These items stand in signoff/pending and are still run and printed:
 |---|---|
 | count_noise | 0.37 to 0.40 C rms per conversion against 0.1 C, an estimate from .noise, most of it flicker of the mirror's 6/1 um units. Quieter mirror units are drawn and measured but wait for a start-up that works with them, and the OTA's input pair is held to 24 um2 a side by its gate current onto vsense |
 | noise_residual | 3.5 to 4.6 C against 2.5 C, because of count_noise |
-| direct_operating_point | the loop bench's operating points at slow_cold, -40 C and code 63 need ngspice's transient fallback (3 of them). The margins there are still measured (114 deg) |
+| direct_operating_point | the loop bench's operating points at slow_cold, -40 C and code 63 need ngspice's transient fallback (4 of them). The margins there are still measured (114 deg) |
+| dead_time | 2.12 % of the period at tt against 2 %, after four attempts (doc/design_notes.md) |
 | dead_time | 2.43 % of the period at tt, 27 C and code 32 against 2 %. About 4.7 ns of the 12.1 ns is the comparator's trip delay and 5.4 ns the level buffer's reset stretch, which was lengthened to hold supply_shift at slow_cold. Three attempts reached 2.22, 2.10 and 1.66 %, and each made the period follow the supply more at 110 C, so the design was kept. The trimmed residual rows are met with it |
 | crossing_element_dc_window | element_dc reads vsense/UT outside 2.55 to 2.78 at ss_hot_low, ff_cold_high and ff_hot_low, because its feed resistor makes the element current follow VDDA. A feed that follows absolute temperature misses the window at slow_cold and fast_hot as well, and element units of 2.5 to 7 um leave a spread of at least 0.28 UT against the window's 0.23 UT |
 

@@ -472,4 +472,10 @@ One failing point does not show a cause. Three changes were tried first, each re
 
 The models configuration therefore grounds every coupling capacitor of the comparator, osc_core and level_buffer as well (`reduce_netlist.py --grounded`), which brings the oscillator back to the grounded wiring under which the schematic oscillator ran through the three CI runs before this work. The switching nets then carry their whole wiring capacitance to ground, but the Miller effect between them is lost. That makes the oscillator a little faster: the model bench reads a dead time of 2.12 % at tt, against 2.26 % with every coupling kept between its nets. The coupling is judged in full by the analog top's own row, which converts on the whole flat extraction of the macro with no capacitor grounded. en stays driven directly and the start-up's coupling grounded.
 
+With every oscillator coupling grounded, the recovery bench at tt and the startup bench at tt ran through, but the sensor bench at slow_cold still stopped (at 6.6 us, and at 21.3 us with en fed through 100 Ohm again). It carried rshunt=1e12 for its operating point at -40 C, and rshunt had caused the same stops in the conversion deck before (see "Mismatch conversions stalled at node vref"). Without it the conversion ran through, and its operating point is reached by ngspice's transient fallback from the capacitor held empty by .ic, so the sensor bench now carries no rshunt and keeps its 100 Ohm en driver.
+
 In the same CI run two planted faults were not caught because their builds failed: `make extracted` in two copies of the project ran KLayout at the same time, and the kit's PCell library, which writes fixed files under /tmp as KLayout starts, failed in one of them ("the kit has no PCell"). layout/build.sh and `make pictures` now take a lock file under /tmp around every KLayout run.
+
+## CI time with the drawn macro
+
+`.ci/run` of revision 28609f1 passed (SIGNOFF OPEN for hibtherm with only its pending rows, SIGNOFF PASS for the eight leaves and the analog top), but took 58 min of wall time and 251 CPU-min on 8 cores, against 27 min and 195 CPU-min before the oscillator was drawn. The analog top's conversion alone ran 22 min on one thread after the hibtherm sign-off, because the sensor deck lost its rshunt: the same deck with rshunt=1e12 on every node took 246 s on the top's flat extraction and read the same count (8064). The hibtherm sign-off itself grew from about 25 to 33 min, with trim_mc at 113 CPU-min, startup and recovery 5 CPU-min longer, and the fault builds, which now draw and extract the layout, at 271 s. Bringing CI back within 30 min needs the top's row on a deck that keeps rshunt, or the sensor bench's slow_cold run to solve without it, and fewer transients per mismatch sample in trim_mc.
