@@ -133,7 +133,7 @@ class Converter:
         guess = self.period_s * self.margin * scale(code, temp_c)
         span = SKIP_EDGES + PERIODS + 1.5
         for stop in (guess * span, 1.5 * guess * span):
-            edges = self._edges_once_more_on_stall(code, temp_c, vdd, stop)
+            edges = self._edges_retrying_stalls(code, temp_c, vdd, stop)
             if len(edges) > SKIP_EDGES + PERIODS:
                 break
         else:
@@ -149,7 +149,7 @@ class Converter:
         self.margin = PERIOD_MARGIN
         return count_from_edges(counted[0], counted[-1], PERIODS)
 
-    def _edges_once_more_on_stall(self, code, temp_c, vdd, stop):
+    def _edges_retrying_stalls(self, code, temp_c, vdd, stop):
         """Edges of one transient, run again at each of RETRY_STEPS while it stalls.
 
         A transient can stop on "timestep too small" at a comparator trip, at a
