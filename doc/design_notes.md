@@ -458,7 +458,7 @@ The extracted top carries the wiring between the leaves, which the models config
 | iota, ielem, en | 8.5, 19.5, 23.2 fF | none |
 | trip, rst, osc_out | 1.0, 0.6, 1.5 fF | 2 fF on trip |
 
-Only iosc reaches the count, as 1.7 % more timing capacitance. It is a constant ratio of metal to MIM capacitance, so the slope and offset trim remove it. The top's own row converts once at tt, 27 C and mid codes on the whole extracted macro: the 32-cycle window reads 62.24 cycles (count 8064), where the sensor bench of the models configuration reads 63.59 (count 8192), 2.1 % fewer (`signoff run signoff/hibtherm_analog.toml` and `signoff sim signoff/hibtherm.toml sensor --corner tt`).
+Only iosc reaches the count, as 1.7 % more timing capacitance. It is a constant ratio of metal to MIM capacitance, so the slope and offset trim remove it. The top's own row converts once at tt, 27 C and mid codes on the whole extracted macro: the 32-cycle window reads 62.24 cycles (count 8064), where the sensor bench of the models configuration reads 63.69 (count 8192), 2.3 % fewer (both in .ci/run of revision 28609f1, extracted layouts).
 
 Before the oscillator's layout keys went into the models configuration, one conversion at tt, 27 C and code 32 (13 us, 25 edges) was timed in ngspice from the conversion deck: 31.1 s of transient CPU with the four new leaves extracted, against 32.0 s with them on the schematic, the two run side by side. With their reduced netlists in the final configuration the same conversion took 30.7 s (31.7 s of CPU in all). Their netlists add 131 capacitors and 40 devices to the core's 521 and 328, so no transient per mismatch sample was cut and no parasitic was merged for CPU. Their coupling was grounded later for another reason ("Stalls with the extracted oscillator").
 
