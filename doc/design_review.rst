@@ -228,3 +228,8 @@ The plan was reviewed before design work by working concrete cases through it (h
      - serious
      - A DC sweep at ff on the schematic (doc/design_notes.md) named the OTA's input offset as the cause (+0.91 C at 110 C), growing as the OTA's gain fell, with the reset switch's leakage bending the other way (-0.35 C). The OTA's second stage now sits at the loads' density, so the offset stays within 0.02 mV of a straight line. The remaining bend has the other sign.
      - The trim bench at fast_hot and the sweep recorded in doc/design_notes.md.
+   * - NR-15
+     - Datasheet gave a superseded KAPPA and claimed the trim removes the top's wiring.
+     - moderate
+     - Shipped KAPPA and example given; Results says trimmed rows omit the top's wiring.
+     - No test; datasheet read against hibtherm/trim.py.

@@ -81,7 +81,7 @@ The counter gives D = N + trim_offset, where N is the number of oscillator edges
     u = D / 25 - 50           (C)
     T = u + KAPPA (u - 30) (u - 90)
 
-KAPPA is 1.40e-4 per kelvin (`KAPPA` in `hibtherm/trim.py`). It was fitted to conversions at code 32 from -40 to 110 C at tt and 1.2 V on the extracted core by the sweep bench, `signoff sim signoff/hibtherm.toml sweep --corner tt`, which printed kappa_per_k 1.4025e-4 with a fit error of 0.066 C and 23.26 counts/K at code 32 (recorded in hibtherm/trim.py and doc/design_notes.md). The curvature term is zero at both insertions, so the trim remains a plain slope and offset trim. For example, D = 2125 gives u = 35 C and T = 34.96 C (`hibtherm.trim.temperature_c`).
+KAPPA is 1.99e-4 per kelvin (`KAPPA` in `hibtherm/trim.py`). It was fitted to conversions at code 32 from -40 to 110 C at tt and 1.2 V by the sweep bench, `signoff sim signoff/hibtherm.toml sweep --corner tt`, at revision cb0c4b8, with the element, OTA, ladder and mirror from their extracted layouts and the start-up and oscillator leaves from their schematics. That run printed kappa_per_k 1.9884e-4 with a fit error of 0.388 C and 22.69 counts/K at code 32. The curvature term is zero at both insertions, so the trim remains a plain slope and offset trim. For example, D = 2125 gives u = 35 C and T = 34.945 C (`hibtherm.trim.temperature_c`).
 
 After trim one count is about 1/25 C. The worst step of one count over the range is 0.041 C (resolution row below).
 
@@ -148,7 +148,7 @@ On any of the errors below the command prints `hibtherm.trim: error:` and the ca
 
 The rows are the specification's limits (signoff/hibtherm.limits.toml) followed by the project's own rows (signoff/hibtherm.toml), judged by `signoff run signoff/hibtherm.toml` in CI at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 110 C, bcs). Every figure below comes from `.ci/run` of revision 28609f1 in a fresh clone, and the table is `python3 tools/results_table.py` on that run's values.csv. Each cell is the worst figure at that corner over its temperatures and codes, or the range over the 20 mismatch samples. A row limited to tt reads "not judged" at the other corners.
 
-The simulated netlist holds all eight analog leaves from their extracted layouts, joined as in spice/hibtherm_analog.sp, with the coupling of the ladder, the start-up and the oscillator's leaves grounded. The wiring between the leaves is carried only by the analog top's own configuration (signoff/hibtherm_analog.toml), whose conversion on the whole extracted macro reads 2.3 % fewer oscillator cycles at tt, 27 C and mid codes (.ci/run of revision 28609f1), almost all of it the 16.7 fF of wire on iosc (doc/design_notes.md, "Analog top"). The slope and offset trim remove such a fixed ratio. The logic rows come from the RTL in Icarus and the routed counter (OpenROAD), and model_agreement and model_mismatch from the model against the extracted core.
+The simulated netlist holds all eight analog leaves from their extracted layouts, joined as in spice/hibtherm_analog.sp, with the coupling of the ladder, the start-up and the oscillator's leaves grounded. The residual, residual_mismatch, supply_shift and resolution rows are judged on these leaves without the wiring between them. That wiring is carried only by the analog top's own configuration (signoff/hibtherm_analog.toml), whose one row, conversion_typical, converts on the whole extracted macro and reads 2.3 % fewer oscillator cycles at tt, 27 C and mid codes (.ci/run of revision 28609f1), almost all of it the 16.7 fF of wire on iosc (doc/design_notes.md, "Analog top"). No trimmed row is run with that wiring. The logic rows come from the RTL in Icarus and the routed counter (OpenROAD), and model_agreement and model_mismatch from the model against the extracted core.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|

@@ -79,7 +79,7 @@ The trim takes counts at codes 8, 32 and 56. A quadratic in the code through 1/N
 
 ## The ladder re-centred and KAPPA fitted
 
-With the new element the whole converter gave 15.6 counts/K at code 32 and R_tt of 97 kOhm (sweep bench at tt, three points). Since N goes about as R_tap^-1.17, R_tt became 65 kOhm. The sweep bench then gave 25.21 counts/K at code 32, 8526 counts at 27 C, and a curvature of 4.7e-6 per kelvin with a fit error of 0.04 C (`signoff sim signoff/hibtherm.toml sweep --corner tt`, schematic with the ladder, OTA and mirror drawn but simulated from their schematics). The element's own curvature cancels nearly all of the rppd's 3.4e-4 per kelvin, so KAPPA is small. That constant did not survive the element leg's change to 4/4 um (below): with it the element runs at 0.21 instead of 0.23 of the loop current, and the trim bench at tt read -1.56 C at -40 C and 1.2 V with the old KAPPA (2.36 C residual over the supplies, CI run of revision e067fd8). The same sweep on the final extracted core gives 23.06 counts/K at code 32, 8340 counts at 30 C and 1.78e-4 per kelvin with a fit error of 0.07 C, which is the KAPPA now in `hibtherm/trim.py`.
+With the new element the whole converter gave 15.6 counts/K at code 32 and R_tt of 97 kOhm (sweep bench at tt, three points). Since N goes about as R_tap^-1.17, R_tt became 65 kOhm. The sweep bench then gave 25.21 counts/K at code 32, 8526 counts at 27 C, and a curvature of 4.7e-6 per kelvin with a fit error of 0.04 C (`signoff sim signoff/hibtherm.toml sweep --corner tt`, schematic with the ladder, OTA and mirror drawn but simulated from their schematics). The element's own curvature cancels nearly all of the rppd's 3.4e-4 per kelvin, so KAPPA is small. That constant did not survive the element leg's change to 4/4 um (below): with it the element runs at 0.21 instead of 0.23 of the loop current, and the trim bench at tt read -1.56 C at -40 C and 1.2 V with the old KAPPA (2.36 C residual over the supplies, CI run of revision e067fd8). The same sweep on the final extracted core gives 23.06 counts/K at code 32, 8340 counts at 30 C and 1.78e-4 per kelvin with a fit error of 0.07 C, which was then the KAPPA in `hibtherm/trim.py`.
 
 ## Extracted ladder made each conversion several times slower
 
@@ -199,7 +199,7 @@ Attempts 1 and 2 missed the row. Attempt 3 met it, and the model bench gave 1.66
 
 ## Tap ratio moved with temperature at ff_wcs
 
-The crossings run of revision 5466369 read the ladder's tap ratio at code 0 0.234 % above its design value at ff_wcs, against 0.15 %. Each rppd segment has a head resistance of 35 ohm.um per end with a temperature coefficient of -950 ppm/K, against 170 ppm/K for the body. The base segments were 5.78 um long and the unit segments 4.055 um, so the heads took 4.5 % of a base segment and 6.3 % of a unit segment, and the ratio of base to unit resistance moved with temperature. Every segment now has the unit length (4.065 um). The base segments are narrower instead (1.43 um against 2.005 um), because the head and the body both scale with 1/W, so their shares stay equal. The unit width of 2.005 um lets a base width on the 5 nm grid give the base its share within 0.01 %, where 2 um would have left 0.04 % at code 0. A scratch DC run of the schematic ladder at code 0 read the ratio's change from -40 to 110 C as 0.005 % at tt and 0.026 % at ff with bcs passives, against 0.13 % and 0.17 % before. `signoff run signoff/trim_ladder.toml` then read 0.015, 0.002 and 0.117 % at tt, slow_cold and fast_hot, and ladder_dc at the five crossings 0.003 to 0.106 % (`signoff sim crossings/hibtherm_crossings.toml ladder_dc`). The part left at fast_hot grows with VDDA at 110 C, which points at leakage into the tap path from the switch tree. The shorter base segments carry a larger share of head resistance, so R_tap's temperature coefficient fell a little, and the sweep bench at tt then gave 23.26 counts/K at code 32 and KAPPA 1.40e-4 per kelvin with a fit error of 0.066 C (against 1.61e-4 before), which is now the KAPPA in `hibtherm/trim.py`.
+The crossings run of revision 5466369 read the ladder's tap ratio at code 0 0.234 % above its design value at ff_wcs, against 0.15 %. Each rppd segment has a head resistance of 35 ohm.um per end with a temperature coefficient of -950 ppm/K, against 170 ppm/K for the body. The base segments were 5.78 um long and the unit segments 4.055 um, so the heads took 4.5 % of a base segment and 6.3 % of a unit segment, and the ratio of base to unit resistance moved with temperature. Every segment now has the unit length (4.065 um). The base segments are narrower instead (1.43 um against 2.005 um), because the head and the body both scale with 1/W, so their shares stay equal. The unit width of 2.005 um lets a base width on the 5 nm grid give the base its share within 0.01 %, where 2 um would have left 0.04 % at code 0. A scratch DC run of the schematic ladder at code 0 read the ratio's change from -40 to 110 C as 0.005 % at tt and 0.026 % at ff with bcs passives, against 0.13 % and 0.17 % before. `signoff run signoff/trim_ladder.toml` then read 0.015, 0.002 and 0.117 % at tt, slow_cold and fast_hot, and ladder_dc at the five crossings 0.003 to 0.106 % (`signoff sim crossings/hibtherm_crossings.toml ladder_dc`). The part left at fast_hot grows with VDDA at 110 C, which points at leakage into the tap path from the switch tree. The shorter base segments carry a larger share of head resistance, so R_tap's temperature coefficient fell a little, and the sweep bench at tt then gave 23.26 counts/K at code 32 and KAPPA 1.40e-4 per kelvin with a fit error of 0.066 C (against 1.61e-4 before), which was then the KAPPA in `hibtherm/trim.py`.
 
 ## Loop bench found no operating point at ss_bcs
 
@@ -458,7 +458,7 @@ The extracted top carries the wiring between the leaves, which the models config
 | iota, ielem, en | 8.5, 19.5, 23.2 fF | none |
 | trip, rst, osc_out | 1.0, 0.6, 1.5 fF | 2 fF on trip |
 
-Only iosc reaches the count, as 1.7 % more timing capacitance. It is a constant ratio of metal to MIM capacitance, so the slope and offset trim remove it. The top's own row converts once at tt, 27 C and mid codes on the whole extracted macro: the 32-cycle window reads 62.24 cycles (count 8064), where the sensor bench of the models configuration reads 63.69 (count 8192), 2.3 % fewer (both in .ci/run of revision 28609f1, extracted layouts).
+Only iosc reaches the count, as 1.7 % more timing capacitance. The trim bench runs the leaves without this wiring, so no trimmed row includes it. The top's own row converts once at tt, 27 C and mid codes on the whole extracted macro: the 32-cycle window reads 62.24 cycles (count 8064), where the sensor bench of the models configuration reads 63.69 (count 8192), 2.3 % fewer (both in .ci/run of revision 28609f1, extracted layouts).
 
 Before the oscillator's layout keys went into the models configuration, one conversion at tt, 27 C and code 32 (13 us, 25 edges) was timed in ngspice from the conversion deck: 31.1 s of transient CPU with the four new leaves extracted, against 32.0 s with them on the schematic, the two run side by side. With their reduced netlists in the final configuration the same conversion took 30.7 s (31.7 s of CPU in all). Their netlists add 131 capacitors and 40 devices to the core's 521 and 328, so no transient per mismatch sample was cut and no parasitic was merged for CPU. Their coupling was grounded later for another reason ("Stalls with the extracted oscillator").
 
