@@ -101,7 +101,7 @@ The count noise is an estimate from .noise, not a measured figure. In the same r
 
 One conversion at tt, 27 C and code 32 (13 us, 25 edges) took 30.7 s of transient CPU with all eight leaves extracted and the oscillator's coupling then kept between its nets, against 32.0 s with the oscillator and the start-up on their schematics, run side by side (doc/design_notes.md, "Analog top"). The rise in CI's time comes from the analog top's conversion, the fault builds, and longer startup and recovery runs. trim_mc runs ten conversions for each of its 20 samples. On a 2-core machine expect about two hours.
 
-On a slower 8-core host (AMD EPYC, family 23), `.ci/run` of revision ef7e4ef in a fresh clone with an empty HOME failed after 63 min 40 s of wall time and 377 CPU-min (user, and 2.0 min of system). Each conversion of the trim bench took 48 to 102 s of transient CPU (against 30.7 s in the timing above), so its runs at tt and slow_cold had not finished after the sign-off's 30 min (25 of 26 conversions done; fast_hot finished its 26 just inside) and gave no residual, supply_shift, resolution, trim_code, trim_prediction or noise_residual there. make test stopped at that SIGNOFF FAIL, so the configurations after hibtherm were not run. pytest passed (255 tests), comparator signed off, and the hibtherm faults caught 4 of 4.
+On a slower 8-core host (AMD EPYC, family 23), `.ci/run` of revision ef7e4ef in a fresh clone with an empty HOME failed after 63 min 40 s of wall time and 377 CPU-min (user, and 2.0 min of system). Each conversion of the trim bench, on all eight extracted leaves, took 48 to 102 s of transient CPU (against 30.7 s in the timing above), so its runs at tt and slow_cold had not finished after the sign-off's 30 min (25 of 26 conversions done; fast_hot finished its 26 just inside) and gave no residual, supply_shift, resolution, trim_code, trim_prediction or noise_residual there. make test stopped at that SIGNOFF FAIL, so the configurations after hibtherm were not run. pytest passed (255 tests), comparator signed off, and the hibtherm faults caught 4 of 4.
 
 ## Set-up
 

@@ -148,7 +148,7 @@ On any of the errors below the command prints `hibtherm.trim: error:` and the ca
 
 The rows are the specification's limits (signoff/hibtherm.limits.toml) followed by the project's own rows (signoff/hibtherm.toml), judged by `signoff run signoff/hibtherm.toml` in CI at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_hot (ff, 1.32 V, 110 C, bcs). Every figure below comes from `.ci/run` of revision 28609f1 in a fresh clone, and the table is `python3 tools/results_table.py` on that run's values.csv. Each cell is the worst figure at that corner over its temperatures and codes, or the range over the 20 mismatch samples. A row limited to tt reads "not judged" at the other corners.
 
-The simulated netlist holds all eight analog leaves from their extracted layouts, joined as in spice/hibtherm_analog.sp, with the coupling of the ladder, the start-up and the oscillator's leaves grounded. The residual, residual_mismatch, supply_shift and resolution rows are judged on these leaves without the wiring between them. That wiring is carried only by the analog top's own configuration (signoff/hibtherm_analog.toml), whose one row, conversion_typical, converts on the whole extracted macro and reads 2.3 % fewer oscillator cycles at tt, 27 C and mid codes (.ci/run of revision 28609f1), almost all of it the 16.7 fF of wire on iosc (doc/design_notes.md, "Analog top"). No trimmed row is run with that wiring. The logic rows come from the RTL in Icarus and the routed counter (OpenROAD), and model_agreement and model_mismatch from the model against the extracted core.
+The simulated netlist holds all eight analog leaves from their extracted layouts, joined as in spice/hibtherm_analog.sp, with the coupling of the ladder, the start-up and the oscillator's leaves grounded. The residual, residual_mismatch, supply_shift and resolution rows are judged on these leaves without the wiring between them. That wiring is carried only by the analog top's own configuration (signoff/hibtherm_analog.toml), whose one row, conversion_typical, converts on the whole extracted macro and reads 2.3 % fewer oscillator cycles at tt, 27 C and mid codes (.ci/run of revision 28609f1), almost all of it the 16.7 fF of wire on iosc (doc/design_notes.md, "Analog top"). The logic rows come from the RTL in Icarus and the routed counter (OpenROAD), and model_agreement and model_mismatch from the model against the extracted core.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|

@@ -479,3 +479,5 @@ In the same CI run two planted faults were not caught because their builds faile
 ## CI time with the drawn macro
 
 `.ci/run` of revision 28609f1 passed (SIGNOFF OPEN for hibtherm with only its pending rows, SIGNOFF PASS for the eight leaves and the analog top), but took 58 min of wall time and 251 CPU-min on 8 cores, against 27 min and 195 CPU-min before the oscillator was drawn. The analog top's conversion alone ran 22 min on one thread after the hibtherm sign-off, because the sensor deck lost its rshunt: the same deck with rshunt=1e12 on every node took 246 s on the top's flat extraction and read the same count (8064). The hibtherm sign-off itself grew from about 25 to 33 min, with trim_mc at 113 CPU-min, startup and recovery 5 CPU-min longer, and the fault builds, which now draw and extract the layout, at 271 s. Bringing CI back within 30 min needs the top's row on a deck that keeps rshunt, or the sensor bench's slow_cold run to solve without it, and fewer transients per mismatch sample in trim_mc.
+
+On a slower 8-core host the next run, of revision ef7e4ef, failed. Each trim conversion took 48 to 102 s of transient CPU, against 30.7 s in the scratch timing under "Analog top", so the trim bench at tt and slow_cold ran past the sign-off's 30 min time-out with one conversion left (README, Run time). Not fixed: the same CPU cuts are needed, and the time-out was left as it is.
